@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile   environments, build, extraction and signoff of Abirs
+# ----------------------------------------------------------------------------
+
+PYENV_ROOT ?= /root/.pyenv
+PYTHON311 ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.11*/bin/python3.11) /usr/bin/python3.11)
+PYTHON312 ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) /usr/bin/python3.12)
+VENV      := .venv
+KPEX_VENV := .venv-kpex
+KPEX_PIN  := klayout-pex==0.6.12
+PY        := $(VENV)/bin/python
+UV        := $(VENV)/bin/uv
+CONFIGS   := $(wildcard signoff/*.toml)
+SIGNOFF   := $(filter-out %.limits.toml,$(CONFIGS))
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all env build test signoff clean
+
+all: signoff
+
+# ----------------------------------------------------------------------------
+# Environments
+# ----------------------------------------------------------------------------
+
+env: $(VENV)/.done $(KPEX_VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q uv
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q -e '.[test]'
+	touch $@
+
+$(KPEX_VENV)/.done: $(VENV)/.done
+	$(UV) venv -q --python-preference only-system -p $(PYTHON312) $(KPEX_VENV)
+	VIRTUAL_ENV=$(KPEX_VENV) $(UV) pip install -q $(KPEX_PIN)
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Build and checks
+# ----------------------------------------------------------------------------
+
+build: env
+	$(PY) -m abirs build designs/ka_cells.toml
+
+test: $(VENV)/.done
+	$(PY) -m pytest -q
+
+signoff: build
+	@status=0; for config in $(SIGNOFF); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

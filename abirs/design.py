@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# design.py   design files: reading and checking
+# ----------------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+from abirs.layout.switch import SwitchCell
+from abirs.spiral_geometry import GeometryError, Spiral, validate
+
+
+class DesignError(ValueError):
+    pass
+
+
+SPIRAL_KEYS = {"width": float, "spacing": float, "inner": float,
+               "turns": int}
+SWITCH_KEYS = {"fingers": int, "finger_width": float, "length": float,
+               "resistor_width": float, "rg_length": float,
+               "rb_length": float, "rn_length": float}
+
+
+def _fields(table: dict, keys: dict, where: str) -> dict:
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: expected a table")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise DesignError(f"{where}: unknown key {', '.join(unknown)}")
+    values = {}
+    for key, kind in keys.items():
+        if key not in table:
+            raise DesignError(f"{where}: missing key {key}")
+        raw = table[key]
+        if isinstance(raw, bool) or not isinstance(raw, (int, float)):
+            raise DesignError(f"{where}.{key}: expected a number, "
+                              f"got {raw!r}")
+        if kind is int and (not float(raw).is_integer()):
+            raise DesignError(f"{where}.{key}: expected a whole number")
+        if not math.isfinite(raw) or raw <= 0:
+            raise DesignError(f"{where}.{key}: must be positive and finite")
+        values[key] = kind(raw)
+    return values
+
+
+def spiral_from(table: dict, where: str) -> Spiral:
+    values = _fields(table, SPIRAL_KEYS, where)
+    spiral = Spiral(w=values["width"], s=values["spacing"],
+                    d=values["inner"], turns=values["turns"])
+    try:
+        validate(spiral)
+    except GeometryError as error:
+        raise DesignError(f"{where}: spiral cannot be drawn: {error}") \
+            from error
+    return spiral
+
+
+def switch_from(table: dict, where: str) -> SwitchCell:
+    values = _fields(table, SWITCH_KEYS, where)
+    cell = SwitchCell(**values)
+    if cell.length < 0.13:
+        raise DesignError(f"{where}.length: under the 0.13 um minimum")
+    hundredths = cell.finger_width * 100
+    if cell.finger_width < 0.3 or abs(hundredths - round(hundredths)) > 1e-6:
+        raise DesignError(f"{where}.finger_width: must be at least 0.3 um "
+                          "and a multiple of 10 nm")
+    if cell.resistor_width < 0.5:
+        raise DesignError(f"{where}.resistor_width: under the 0.5 um rppd "
+                          "minimum")
+    return cell
+
+
+def load(path: Path) -> dict:
+    """Read a design file; every error names the file and the key."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: design file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not a readable TOML file: {error}") \
+            from error
+    known = {"spiral_test", "switch_cell"}
+    unknown = sorted(set(data) - known)
+    if unknown:
+        raise DesignError(f"{path}: unknown section {', '.join(unknown)}")
+    if not data:
+        raise DesignError(f"{path}: no cell is described")
+    design = {}
+    if "spiral_test" in data:
+        design["spiral_test"] = spiral_from(data["spiral_test"],
+                                            f"{path.name}:spiral_test")
+    if "switch_cell" in data:
+        design["switch_cell"] = switch_from(data["switch_cell"],
+                                            f"{path.name}:switch_cell")
+    return design

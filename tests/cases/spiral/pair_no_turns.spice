@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* pair_no_turns.spice   pair with the turns of L1 left out
+* ----------------------------------------------------------------------------
+.subckt pair a b c sub
+L1 a b sub inductor2 w=5u s=2.1u d=60u
+XL2 b c sub inductor2
++ w=4u s=2.1u d=50u nr_r=2
+.ends
