@@ -16,7 +16,7 @@ SIGNOFF   := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all env build test signoff clean
+.PHONY: all env build test signoff cap-report clean
 
 all: signoff
 
@@ -52,6 +52,14 @@ signoff: build
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
+cap-report: build
+	$(PY) -m abirs.capreport designs/ka_cells.toml spiral_test switch_cell \
+	    --output doc/extraction_ka_cells.rst
 
 clean:
 	rm -rf build

@@ -54,8 +54,12 @@ class Device:
 # kpex run
 # ----------------------------------------------------------------------------
 
+PROJECT = Path(__file__).resolve().parents[1]
+
+
 def kpex_command() -> str:
-    path = Path(os.environ.get("ABIRS_KPEX", ".venv-kpex/bin/kpex"))
+    default = PROJECT / ".venv-kpex" / "bin" / "kpex"
+    path = Path(os.environ.get("ABIRS_KPEX", default))
     if not path.is_file():
         raise ExtractionError(f"kpex not found at {path} (make env builds it)")
     return str(path)

@@ -237,15 +237,24 @@ nr_r, evaluated with the same formulas as Python. The model holds for nr_r
 from 1 to 6, and any other nr_r stops ngspice.
 
 With postsim = 0 (the schematic) the model contains Cp and Rp. With
-postsim = 1 (the extraction) Cp and Rp are removed, and the extraction
-places R and C elements of the values of ``substrate_branch`` from LA and
-from LB to SUB instead, as the kit's rppd model does with its own postsim.
-Both forms give the same impedance.
+postsim = 1 (the extraction) Cp and Rp are removed, as the kit's rppd model
+does with its own postsim, and the extraction places the substrate network
+of section 1.4 from LA and from LB to SUB instead: Cox from the terminal to
+an inner node, and Rsi and Csi from that node to SUB. At 33 GHz this network
+has exactly the admittance of Rp parallel to Cp. The series form is used
+because signoff reads a resistor between two nets of an extraction as wiring,
+which would join the terminal to the substrate.
+
+The model carries no temperature dependence. TopMetal2 resistance rises
+with temperature (TC1RSTM2 in section 2.13 of the process specification),
+so Rs at 125 C is higher than the model gives.
 
 1.8 Element values
 ------------------
 
 The element values at three geometries are given in the following table.
+They are computed by ``abirs.spiral.elements``, and the Q column is held
+against ngspice .ac runs of the SPICE model by ``tests/test_spiral_model.py``.
 Cs,u is the underpass part and Cs,sw the sidewall part of Cs, Cp and Rp are
 per terminal, Q is at 33 GHz and f_SR is the self-resonance frequency.
 
@@ -261,8 +270,86 @@ w, s, d (um), n           Ls      Rs     Cs,u    Cs,sw    Cp     Rp       Q     
 2 Switch cell and extraction
 ============================
 
-This section describes the switch cell's junction capacitances and the
-extraction.
+2.1 Switch cell
+---------------
+
+The switch cell is one sg13_lv_nmos of L = 0.13 um, drawn as the kit's
+multi-finger PCell, in its own isolated p-well. Its gates are joined by a
+poly bar with contacts along its length. Sources leave on a Metal1 bus below
+the fingers and drains on Metal2 above the gate bar, and each rises to a
+TopMetal1 plate (d and s). Only the top 0.7 um of each drain strip carries
+Via1 and Metal2, to keep Metal2 off the source strips.
+
+The p-well is isolated by an NWell ring of 1.2 um over nBuLay, drawn without
+the isolbox recognition layer (99/31) and text. The kit's LVS deck then puts
+the NMOS bulk on the isolated p-well net and extracts no isolbox device. A
+p+ ring contacts the body and an n+ ring the well. Three unbent rppd
+resistors sit beside the well, RG from ctrl to the gate, RB from the body
+to vss and RN from vdd to the well. Their length is set for 5 kOhm at the
+typical corner. The cell's ports are listed in the following table.
+
+====== ====================================================
+Port   Function
+====== ====================================================
+d      drain, TopMetal1 plate above the device
+s      source, TopMetal1 plate below the device
+ctrl   gate control, through RG
+vdd    well bias, through RN
+vss    ground, substrate tap and RB
+====== ====================================================
+
+The inner nets carry the labels gate, body and well, so that every
+extraction keeps those names and the benches' nodesets reach them.
+
+2.2 Well junctions
+------------------
+
+The two junctions of the well are taken from the kit's isolbox model, which
+splits into dpwdnw (p-well to well, area aw and perimeter pw inside the
+ring) and ddnwpsub (well to substrate, area ab and perimeter pb of the whole
+well). The areas and perimeters are measured on the drawn NWell ring. The
+small-signal capacitance of each junction is found by an ngspice AC run at
+1 GHz of the two kit models at the switch's DC bias, body at 0 V and well at
+vdd, at the typical corner and 27 C. For the cell of ``designs/ka_cells.toml``
+this gives 130.0 fF from body to well and 35.5 fF from well to substrate.
+
+The simulation netlists that hold the isolbox model itself set a nodeset of
+0 V on each body net and vdd on each well net. Behind a 5 kOhm body resistor
+with the well tied to vdd the model otherwise settles the body near -7.3 V.
+``tests/test_switch_cell.py`` holds the capacitor form against the isolbox
+form at 26.5, 33 and 40 GHz in both gate states within 0.1 dB, and
+``tests/test_junctions.py`` holds the capacitances against a hand
+calculation from the models' coefficients within 2 %.
+
+2.3 Extraction
+--------------
+
+The project's extraction, ``build/pex/CELL.spice``, is written by
+``abirs build`` with KLayout-PEX (kpex 0.6.12) and the kit's LVS deck.
+
+A cell without spirals is extracted by kpex's 2.5D engine in RC mode. Its
+netlist holds the kit devices on split terminal nodes, the metal and via
+resistance of every net and the wiring capacitance. The project adds the
+well junction capacitors and puts the ports in the schematic's order.
+``tests/test_build.py`` removes all but one TopVia1 cut of the drain stack
+from a copy of the switch cell, and the on resistance at 33 GHz must rise by
+more than 1 Ohm (it rose from 13.38 to 15.62 Ohm in that test).
+
+kpex cannot take the deck's inductor into its RC network, because it has no
+layer for the IND pins, and it stops before its own netlist because it has
+no mapping for the inductor class. A cell with spirals is therefore
+extracted in capacitance mode. The deck's device netlist and the 2.5D
+capacitance table, which kpex writes before it stops, are joined by
+``abirs.extract``. Each spiral becomes an inductor2 instance with the drawn
+w, s, d and nr_r and postsim = 1, with the substrate network of section 1.7
+at each terminal. The substrate node of kpex (VSUBS) becomes the cell's
+substrate net. Such a cell carries no wiring resistance.
+
+The kit's LVS deck removes the metal inside the IND marker from the
+wiring, so kpex counts none of the spiral's own capacitance. The spiral's
+substrate network carries it instead. ``make cap-report`` compares each
+cell's extraction with the capacitance that Magic finds, in the extraction
+report.
 
 3 Lumped Wilkinson divider
 ==========================

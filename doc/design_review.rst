@@ -1,0 +1,148 @@
+==========================
+Abirs design review record
+==========================
+
+The plan of Abirs was reviewed before any design work, and two further
+cases came from a second reading of the plan and the specification. Each
+finding below gives the failing case, its severity, the fix (or the reason
+for none) and the test or run that covers it. The state column says what
+the present build does about it: closed, open (with the step that will
+close it), or partly closed.
+
+1 Findings of the plan review
+=============================
+
+The findings R1 to R9 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The kit's isolbox behind a 5 kOhm body resistor settles the body
+       near -7.7 V, so .sp and transient runs start from a false point and
+       the loss at 30 GHz reads about 2 dB high.
+     - high
+     - Every deck that holds the isolbox model sets a nodeset of 0 V on
+       each body and vdd on each well. The extraction keeps the body and
+       well net names (labels gate, body and well in the layout).
+     - ``tests/test_switch_cell.py`` (body within 10 mV with nodesets in both
+       gate states, and the false point at -7.3 V caught without them) and
+       ``tests/test_build.py`` (body and well of the extracted cell within
+       10 mV). The dc_op bench with its goal comes with the benches of
+       spdt_ka.
+     - partly closed
+   * - R2
+     - signoff's LVS reader has no isolbox device, so a cell with isolated
+       wells can never pass lvs.
+     - high
+     - The well is drawn without the isolbox recognition layer and text,
+       and its junctions are carried as capacitors in the project's
+       extraction.
+     - lvs of switch_cell in ``signoff run signoff/ka_cells.toml`` (4 devices
+       and 5 ports match), and ``tests/test_switch_cell.py`` (capacitor form
+       against isolbox form within 0.1 dB at 26.5, 33 and 40 GHz).
+     - closed
+   * - R3
+     - The kit deck extracts a drawn spiral as a three-terminal inductor
+       with its own meaning of d and nr_r, so a two-pin schematic fails
+       LVS.
+     - high
+     - ``inductor2 LA LB SUB`` with the body also named inductor, d with the
+       deck's meaning, and a spiral check that applies the deck's rules.
+     - lvs of spiral_test in ``signoff run signoff/ka_cells.toml``, and
+       ``tests/test_spiral_check.py`` and ``tests/test_spiral_geometry.py``
+       (deck reading within 0.15 % at five geometries).
+     - closed
+   * - R4
+     - The well grounds the body at RF and moves every resonance when the
+       spirals are tuned on the bare device's Coff.
+     - high
+     - RN feeds each well, and Coff and the terminal capacitances come from
+       the cell_ac bench on the extracted cell.
+     - cell_ac in ``signoff run signoff/ka_cells.toml`` (Coff 23.4 to
+       24.0 fF over the corners); sp_through and sp_isolate come with
+       spdt_ka.
+     - open (benches and sizing of spdt_ka)
+   * - R5
+     - Strap inductance is in no netlist that signoff accepts; 0.2 nH per
+       arm drops the isolate-state return loss to 9 dB.
+     - high
+     - Straps held to about 0.05 nH, ``abirs.straps`` and the strap
+       analysis.
+     - ``make check-straps``, with the layout and benches of spdt_ka
+     - open (layout of spdt_ka)
+   * - R6
+     - The loss half of the shunt-short fault cannot be caught by signoff's
+       spec, because signoff refuses an extraction that differs from the
+       schematic.
+     - high
+     - The command form ``make check-loss``.
+     - the fault entry shunt_short_loss of spdt_ka
+     - open (benches of spdt_ka)
+   * - R7
+     - The area row is a bounding box, so an in-line plan fails it.
+     - medium
+     - A dimensioned, stacked floorplan at 100 um pad pitch.
+     - the area row of spdt_ka
+     - open (layout of spdt_ka)
+   * - R8
+     - A strap-open fault cut only in TopMetal2 leaves the net whole.
+     - medium
+     - The patch removes the strap on every layer over 5 um.
+     - the fault entry strap_open of spdt_ka
+     - open (layout of spdt_ka)
+   * - R9
+     - CI on a machine of 2 cores may exceed 60 minutes.
+     - medium
+     - The budget binds on 2 cores, the P1dB sweep steps coarsely, faults
+       run in parallel.
+     - the CI time of every landing
+     - open (read at each landing)
+
+2 Cases of the second reading
+=============================
+
+Both cases held for the plan. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Cs counted only the underpass overlap (under 1 fF). The facing
+       TopMetal2 sidewalls of adjacent turns were missing, so a tank tuned
+       with the model would resonate below the band in silicon, and the
+       schematic and extraction would agree on the wrong value.
+     - high
+     - Cs now adds the sidewall capacitance of adjacent turns, weighted by
+       the square of their voltage difference in the drawn winding order
+       (5.65 fF against 0.15 fF of underpass for the spiral of
+       ``designs/ka_cells.toml``).
+     - ``tests/test_spiral_model.py``: the closed form against a sum over the
+       drawn centre-line segments within 5 % at three geometries.
+     - closed
+   * - 2
+     - The extraction had no source of series wiring resistance, so a
+       missing via cut in the RF path would leave the simulated loss
+       unchanged.
+     - high
+     - Cells without spirals are extracted with kpex's RC network, which
+       splits each net at the device terminals. kpex cannot build an RC
+       network through the deck's inductor, so cells with spirals still
+       carry capacitance only.
+     - ``tests/test_build.py``: removing all but one drain TopVia1 cut of the
+       switch cell raises its on resistance from 13.38 to 15.62 Ohm.
+     - partly closed (the whole switch with spirals is open)

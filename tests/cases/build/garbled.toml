@@ -1,0 +1,2 @@
+[spiral_test
+width = 5.0

@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# test_build.py   abirs build: bad inputs and the switch cell extraction
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from abirs import bias, build, cli, ngspice
+from abirs.layout import layers
+
+CASES = Path(__file__).parent / "cases" / "build"
+VDD = 1.2
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("design, words", [
+    ("missing.toml", "not found"),
+    ("garbled.toml", "not a readable TOML file"),
+    ("undrawable_spiral.toml", "cannot be drawn"),
+    ("narrow_spiral.toml", "cannot be drawn"),
+    ("text_value.toml", "expected a number"),
+    ("unknown_key.toml", "unknown key gate_length"),
+])
+def test_bad_design_ends_cleanly(tmp_path, monkeypatch, capsys, design,
+                                 words):
+    monkeypatch.chdir(tmp_path)
+    status = cli.main(["build", str(CASES / design)])
+    message = capsys.readouterr().err
+    assert status != 0
+    assert message.startswith("abirs build: error:") and words in message
+    assert not (tmp_path / "build").exists()
+
+
+# ----------------------------------------------------------------------------
+# Switch cell through layout and extraction
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def switch_build(tmp_path_factory):
+    root = tmp_path_factory.mktemp("switch")
+    build.build(CASES / "switch_only.toml", root=root)
+    return root
+
+
+CELL_DECK = """switch cell operating point and on resistance
+{header}
+.include {netlist}
+Vdd vdd 0 {vdd}
+Xdut d s vdd vdd 0 switch_cell
+Vd d 0 dc 0 ac 1
+Vs s 0 dc 0
+.nodeset v(xdut.body)=0 v(xdut.well)={vdd}
+.control
+op
+echo "v_body = $&v(xdut.body)"
+echo "v_well = $&v(xdut.well)"
+ac lin 1 33e9 33e9
+let ron = real(1/i(vs))
+echo "ron_ohm = $&ron"
+.endc
+.end
+"""
+
+
+def simulate(netlist: Path, folder: Path) -> dict[str, float]:
+    deck = CELL_DECK.format(header=ngspice.kit_header("tt"),
+                            netlist=netlist, vdd=VDD)
+    return ngspice.figures(ngspice.run(deck, folder))
+
+
+def test_extracted_switch_keeps_body_and_well(switch_build, tmp_path):
+    figures = simulate(switch_build / "build" / "pex" / "switch_cell.spice",
+                       tmp_path / "op")
+    voltages = {"body": figures["v_body"], "well": figures["v_well"]}
+    assert bias.check(voltages, ["body"], ["well"], VDD) == []
+
+
+def test_fewer_via_cuts_raise_on_resistance(switch_build, tmp_path):
+    # All but one TopVia1 cut of the drain stack are removed from a copy;
+    # the RC extraction must then show a higher on resistance.
+    gds = switch_build / "build" / "gds" / "switch_cell.gds"
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("switch_cell")
+    cuts = top.shapes(layout.layer(*layers.gds("TopVia1.drawing")))
+    drain = sorted((shape for shape in cuts.each()),
+                   key=lambda shape: -shape.bbox().center().y)
+    top_row = [shape for shape in drain
+               if shape.bbox().center().y == drain[0].bbox().center().y]
+    for shape in top_row[1:]:
+        cuts.erase(shape)
+    cut_gds = tmp_path / "switch_cell.gds"
+    layout.write(str(cut_gds))
+
+    schematic = switch_build / "build" / "netlist" / "switch_cell.spice"
+    build.extract_cell("switch_cell", cut_gds, schematic, tmp_path,
+                       tmp_path / "cut.spice")
+
+    intact = simulate(switch_build / "build" / "pex" / "switch_cell.spice",
+                      tmp_path / "intact")["ron_ohm"]
+    cut = simulate(tmp_path / "cut.spice", tmp_path / "cut")["ron_ohm"]
+    assert len(top_row) > 4
+    print(f"on resistance {intact:.2f} Ohm intact, {cut:.2f} Ohm with one "
+          f"of {len(top_row)} drain TopVia1 cuts")
+    assert cut > intact + 1.0
