@@ -16,6 +16,12 @@ SIGNOFF   := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
+# uv reads the system's certificate bundle only through this variable
+SYSTEM_CERTS := $(wildcard /etc/ssl/certs/ca-certificates.crt)
+ifneq ($(SYSTEM_CERTS),)
+export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
+endif
+
 .PHONY: all env build test signoff cap-report clean
 
 all: signoff
