@@ -24,7 +24,7 @@ endif
 
 .PHONY: all env build test signoff cap-report clean
 
-all: signoff
+all: build signoff
 
 # ----------------------------------------------------------------------------
 # Environments
@@ -53,7 +53,7 @@ build: env
 test: $(VENV)/.done
 	$(PY) -m pytest -q
 
-signoff: build
+signoff: env
 	@status=0; for config in $(SIGNOFF); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
