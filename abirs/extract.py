@@ -98,8 +98,7 @@ def run_kpex(gds: Path, cell: str, schematic: Path, folder: Path,
     return run
 
 
-def has_spiral(gds: Path, cell: str) -> bool:
-    """True when the cell holds an IND marker, which kpex RC cannot read."""
+def _read_cell(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -108,6 +107,12 @@ def has_spiral(gds: Path, cell: str) -> bool:
     top = layout.cell(cell)
     if top is None:
         raise ExtractionError(f"{gds}: no cell {cell}")
+    return layout, top
+
+
+def has_spiral(gds: Path, cell: str) -> bool:
+    """True when the cell holds an IND marker, which kpex RC cannot read."""
+    layout, top = _read_cell(gds, cell)
     number, datatype = layers.gds("IND.drawing")
     return not top.begin_shapes_rec(layout.layer(number, datatype)).at_end()
 
@@ -236,14 +241,7 @@ class Names:
 
 def drawn_wells(gds: Path, cell: str) -> list[dict]:
     """Each isolated well: NWell ring over nBuLay, with the labels inside."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise ExtractionError(f"unreadable layout {gds}: {error}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise ExtractionError(f"{gds}: no cell {cell}")
+    layout, top = _read_cell(gds, cell)
 
     def region(name):
         number, datatype = layers.gds(name)

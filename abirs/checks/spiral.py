@@ -58,15 +58,9 @@ class Expected:
 
 
 @dataclass(frozen=True)
-class Measured:
-    label: str
-    centre: tuple[float, float]
-    w: float
-    s: float
-    d: float
-    turns: int
-    conductor_length: float
-    underpass_area: float
+class Measured(Expected):
+    label: str = ""
+    centre: tuple[float, float] = (0.0, 0.0)
 
 
 @dataclass
@@ -248,9 +242,10 @@ def _measure(shapes: _Shapes, marker: db.Polygon, label: str) -> Measured:
     crossed = _area(overlap.not_interacting(vias))
 
     centre = marker.bbox().center()
-    return Measured(label, (centre.x * dbu, centre.y * dbu), width * dbu,
-                    space * dbu, inner * dbu, turns, length * dbu,
-                    crossed * area_unit)
+    return Measured(w=width * dbu, s=space * dbu, d=inner * dbu,
+                    turns=turns, conductor_length=length * dbu,
+                    underpass_area=crossed * area_unit, label=label,
+                    centre=(centre.x * dbu, centre.y * dbu))
 
 
 def measure(gds_path) -> tuple[dict[str, Measured], list[str]]:
