@@ -56,7 +56,7 @@ test: $(VENV)/.done
 signoff: env
 	@status=0; for config in $(SIGNOFF); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run -v $$config || status=1; \
 	done; exit $$status
 
 # ----------------------------------------------------------------------------
