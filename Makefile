@@ -57,6 +57,8 @@ signoff: env
 	@status=0; for config in $(SIGNOFF); do \
 	    echo "== signoff run $$config"; \
 	    signoff run -v $$config || status=1; \
+	    values=build/signoff/$$(basename $$config .toml)/spec/values.csv; \
+	    if [ -f $$values ]; then cat $$values; fi; \
 	done; exit $$status
 
 # ----------------------------------------------------------------------------
