@@ -90,7 +90,11 @@ def magic_total(gds: Path, cell: str, folder: Path) -> float:
     if result.returncode != 0 or not output.is_file():
         raise ReportError(f"Magic extraction of {cell} failed; see "
                           f"{folder / 'magic.log'}")
-    return sum(value for _, value in capacitors(output))
+    total = sum(value for _, value in capacitors(output))
+    if total <= 0:
+        raise ReportError(f"Magic found no capacitance in {cell}; see "
+                          f"{output}")
+    return total
 
 
 # ----------------------------------------------------------------------------
@@ -105,7 +109,7 @@ def table_rows(cells: list[str], build: Path, scratch: Path) -> list[tuple]:
                             scratch / cell)
         total = sum(own.values())
         rows.append((cell, own["wiring"], own["spiral"], own["junction"],
-                     total, magic, total / magic if magic > 0 else 0.0))
+                     total, magic, total / magic))
     return rows
 
 

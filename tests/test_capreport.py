@@ -65,3 +65,14 @@ def test_magic_plate_against_hand_calculation(tmp_path):
     # section 2.17), over a 100 um square plate; fringe adds a little.
     area_term = 37e-18 * 100 * 100
     assert 0.9 * area_term <= total <= 1.3 * area_term
+
+
+def test_layout_without_capacitance_fails(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.create_cell("empty")
+    gds = tmp_path / "empty.gds"
+    layout.write(str(gds))
+    with pytest.raises(capreport.ReportError):
+        capreport.magic_total(gds, "empty", tmp_path / "magic")

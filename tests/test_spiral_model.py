@@ -2,7 +2,6 @@
 # test_spiral_model.py   spiral model in Python and ngspice
 # ----------------------------------------------------------------------------
 
-import cmath
 import math
 from pathlib import Path
 

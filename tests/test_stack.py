@@ -2,7 +2,6 @@
 # test_stack.py   stack constants against the kit's ITF
 # ----------------------------------------------------------------------------
 
-import math
 
 import pytest
 
