@@ -9,10 +9,10 @@ from pathlib import Path
 import klayout.db as db
 
 from abirs import design as design_file
-from abirs import extract, junctions, netlist, spiral
-from abirs.checks import spiral as spiral_check
+from abirs import extract, junctions, netlist, spiral_model
+from abirs.checks import spiral_check
 from abirs.layout import kit_pcells
-from abirs.layout import spiral as spiral_layout
+from abirs.layout import spiral_layout
 from abirs.layout import switch as switch_layout
 from abirs.layout.primitives import pin, substrate_tap, label
 from abirs.spiral_geometry import Spiral
@@ -80,7 +80,7 @@ def spiral_branch(name: str, terminal: str, substrate: str,
                    s=extract.spice_number(params["s"]) * 1e6,
                    d=extract.spice_number(params["d"]) * 1e6,
                    turns=int(extract.spice_number(params["nr_r"])))
-    return spiral.substrate_network(name, terminal, substrate, drawn)
+    return spiral_model.substrate_network(name, terminal, substrate, drawn)
 
 
 def extract_cell(name: str, gds: Path, schematic: Path, scratch: Path,

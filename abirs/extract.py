@@ -73,8 +73,7 @@ def run_kpex(gds: Path, cell: str, schematic: Path, folder: Path,
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2",
-                       PDK_ROOT=str(kit.pdk_root().parent))
+    environment = kit.tool_environment(folder)
     command = [kpex_command(), "extract", "--pdk", "ihp-sg13g2",
                "--gds", str(gds), "--cell", cell,
                "--schematic", str(schematic), "--2.5D", "--mode", mode,
@@ -299,6 +298,16 @@ def _format(value: float) -> str:
     return f"{value:.6g}"
 
 
+def junction_lines(junctions: list[tuple[str, str, float, float]],
+                   substrate: str) -> list[str]:
+    """Body-to-well and well-to-substrate capacitors of each well."""
+    lines = []
+    for index, (body, well, body_well, well_sub) in enumerate(junctions, 1):
+        lines.append(f"CJW{index} {body} {well} {_format(body_well)}")
+        lines.append(f"CJS{index} {well} {substrate} {_format(well_sub)}")
+    return lines
+
+
 def join(cell: str, ports: list[str], devices: list[Device],
          capacitances: list[tuple[str, str, float]], names: Names,
          spiral_branch, junctions: list[tuple[str, str, float, float]],
@@ -350,10 +359,7 @@ def join(cell: str, ports: list[str], devices: list[Device],
         wiring += value
         lines.append(f"CW{index} {a} {b} {_format(value)}")
 
-    for index, (body, well, body_well, well_sub) in enumerate(junctions, 1):
-        lines.append(f"CJW{index} {body} {well} {_format(body_well)}")
-        lines.append(f"CJS{index} {well} {names.substrate} "
-                     f"{_format(well_sub)}")
+    lines += junction_lines(junctions, names.substrate)
 
     used = {word for line in lines for word in line.split()[1:]}
     missing = [port for port in ports if port not in used]
@@ -410,10 +416,7 @@ def rc_netlist(path: Path, cell: str, ports: list[str],
     if missing:
         raise ExtractionError(f"{path}: ports {missing} not extracted")
     resistors = sum(1 for line in body if line[0] in "Rr")
-    for index, (body_net, well, body_well, well_sub) in \
-            enumerate(junctions, 1):
-        body.append(f"CJW{index} {body_net} {well} {_format(body_well)}")
-        body.append(f"CJS{index} {well} {substrate} {_format(well_sub)}")
+    body += junction_lines(junctions, substrate)
     return "\n".join([
         header,
         f"* {resistors} wiring resistors from kpex 2.5D RC",

@@ -42,3 +42,15 @@ def lvs_script() -> Path:
 
 def drc_script() -> Path:
     return klayout_dir() / "tech" / "drc" / "run_drc.py"
+
+
+def tool_environment(scratch: Path) -> dict[str, str]:
+    """Environment of one run of a kit tool, with its own temporary folder.
+
+    The kit's PCell code writes via_stack_code_pre.py into the temporary
+    folder, so two KLayout runs that share one break each other.
+    """
+    temporary = Path(scratch) / "tmp"
+    temporary.mkdir(parents=True, exist_ok=True)
+    return dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(pdk_root().parent),
+                TMPDIR=str(temporary))

@@ -7,8 +7,6 @@ from abirs.spiral_geometry import Spiral
 
 SPIRAL_PORTS = ("la", "lb", "sub")
 SWITCH_PORTS = ("d", "s", "ctrl", "vdd", "vss")
-WELL_NETS    = ("well",)
-BODY_NETS    = ("body",)
 
 
 def um(value: float) -> str:

@@ -2,13 +2,12 @@
 # spiral_geometry.py   octagonal spiral shape and its closed forms
 # ----------------------------------------------------------------------------
 
-import json
 import math
 from dataclasses import dataclass
 from functools import lru_cache
 from typing import NamedTuple
 
-from abirs import kit
+from abirs.layout import rules
 
 # ----------------------------------------------------------------------------
 # Constants
@@ -64,19 +63,17 @@ class Run(NamedTuple):
 # Kit rules
 # ----------------------------------------------------------------------------
 
+RULE_NAMES = ("grid", "TM1_a", "TM1_b", "TV2_a", "TV2_b", "TV2_c", "TV2_d",
+              "TM2_a", "TM2_b")
+
+
 @lru_cache(maxsize=1)
-def rules() -> dict[str, float]:
+def spiral_rules() -> dict[str, float]:
     """TopMetal1, TopVia2 and TopMetal2 rules from the kit's DRC rule table."""
-    path = kit.drc_script().parent / "rule_decks" / "sg13g2_tech_default.json"
-    if not path.is_file():
-        raise GeometryError(f"kit DRC rule table missing: {path}")
-    table = json.loads(path.read_text())["drc_rules"]
-    names = ("grid", "TM1_a", "TM1_b", "TV2_a", "TV2_b", "TV2_c", "TV2_d",
-             "TM2_a", "TM2_b")
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise GeometryError(f"kit DRC rule table lacks {', '.join(missing)}")
-    return {name: float(table[name]) for name in names}
+    try:
+        return {name: rules.value(name) for name in RULE_NAMES}
+    except rules.RuleError as error:
+        raise GeometryError(str(error)) from error
 
 
 # ----------------------------------------------------------------------------
@@ -119,15 +116,22 @@ def lead_end_y(spiral: Spiral) -> float:
     return -(marker_half(spiral) + LEAD_STUB)
 
 
+def via_spacing() -> tuple[float, float]:
+    """Width taken by one TopVia2 cut with its enclosures, and cut pitch."""
+    table = spiral_rules()
+    enclosure = max(table["TV2_c"], table["TV2_d"])
+    return (2 * enclosure + table["TV2_a"] + 2 * table["grid"],
+            table["TV2_a"] + table["TV2_b"])
+
+
 def vias_per_side(w: float) -> int:
     """TopVia2 cuts along one side of a w by w landing."""
-    table = rules()
-    cut, space = table["TV2_a"], table["TV2_b"]
-    enclosure = max(table["TV2_c"], table["TV2_d"])
-    room = w - 2 * enclosure - cut - 2 * table["grid"]
+    used, pitch = via_spacing()
+    room = w - used
     if room < 0:
         return 0
-    return int(math.floor(room / (cut + space))) + 1
+    # the guard keeps an exact fit a fit, as in the SPICE model's floor()
+    return int(math.floor(room / pitch + 1e-9)) + 1
 
 
 def landing_count(spiral: Spiral) -> int:
@@ -198,7 +202,7 @@ def validate(spiral: Spiral) -> None:
             raise GeometryError(f"{label}: {name} must be a positive finite "
                                 f"number")
 
-    table = rules()
+    table = spiral_rules()
     least_width = max(table["TM2_a"], table["TM1_a"],
                       table["TV2_a"] + 2 * max(table["TV2_c"], table["TV2_d"]))
     if spiral.w < least_width:

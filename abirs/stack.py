@@ -16,6 +16,11 @@ from abirs import kit
 # numbers (checked by check_itf).
 
 TM2_SHEET_RESISTANCE  = 0.011       # ohm/sq   RSTM2, spec 2.13
+TM1_SHEET_RESISTANCE  = 0.018       # ohm/sq   RSTM1, spec 2.13
+TM2_TEMPCO            = 3800e-6     # 1/K      TC1RSTM2, spec 2.13
+TM1_TEMPCO            = 3700e-6     # 1/K      TC1RSTM1, spec 2.13
+TOPVIA2_RESISTANCE    = 1.1         # ohm/cut  RTV2, spec 2.14
+NOMINAL_TEMPERATURE   = 27.0        # C        spec 1.2, Tnom
 TM2_THICKNESS         = 3.0e-6      # m        TTM2, spec 2.16
 TM1_THICKNESS         = 2.0e-6      # m        TTM1, spec 2.16
 TM1_TM2_OXIDE         = 2.8e-6      # m        TILTM2, spec 2.16
@@ -39,13 +44,20 @@ class StackError(RuntimeError):
     pass
 
 
-def tm2_resistivity() -> float:
-    return TM2_SHEET_RESISTANCE * TM2_THICKNESS
+def tm2_resistivity(temperature: float = NOMINAL_TEMPERATURE) -> float:
+    return (TM2_SHEET_RESISTANCE * TM2_THICKNESS
+            * (1 + TM2_TEMPCO * (temperature - NOMINAL_TEMPERATURE)))
+
+
+def tm1_resistivity(temperature: float = NOMINAL_TEMPERATURE) -> float:
+    return (TM1_SHEET_RESISTANCE * TM1_THICKNESS
+            * (1 + TM1_TEMPCO * (temperature - NOMINAL_TEMPERATURE)))
 
 
 def table() -> dict[str, float]:
     return {
         "TM2_SHEET_RESISTANCE": TM2_SHEET_RESISTANCE,
+        "TM1_SHEET_RESISTANCE": TM1_SHEET_RESISTANCE,
         "TM2_THICKNESS": TM2_THICKNESS,
         "TM1_THICKNESS": TM1_THICKNESS,
         "TM1_TM2_OXIDE": TM1_TM2_OXIDE,
@@ -108,8 +120,9 @@ def itf_values(path: Path) -> dict[str, float]:
         raise StackError(f"{path}: layers out of order")
     tm2 = layers[top2][2]
     tm1 = layers[top1][2]
-    if "RPSQ" not in tm2 or not isinstance(tm2["RPSQ"], float):
-        raise StackError(f"{path}: TopMetal2 has no sheet resistance")
+    for name, fields in (("TopMetal2", tm2), ("TopMetal1", tm1)):
+        if not isinstance(fields.get("RPSQ"), float):
+            raise StackError(f"{path}: {name} has no sheet resistance")
 
     between = [fields for kind, _, fields in layers[top2 + 1:top1]
                if kind == "DIELECTRIC"]
@@ -124,6 +137,7 @@ def itf_values(path: Path) -> dict[str, float]:
     electrical = sum(fields["THICKNESS"] / fields["ER"] for fields in below)
     return {
         "TM2_SHEET_RESISTANCE": tm2["RPSQ"],
+        "TM1_SHEET_RESISTANCE": tm1["RPSQ"],
         "TM2_THICKNESS": tm2["THICKNESS"] * 1e-6,
         "TM1_THICKNESS": tm1["THICKNESS"] * 1e-6,
         "TM1_TM2_OXIDE": (between[0]["THICKNESS"] - tm1["THICKNESS"]) * 1e-6,

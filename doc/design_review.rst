@@ -2,10 +2,11 @@
 Abirs design review record
 ==========================
 
-The plan of Abirs was reviewed before any design work, and two further
-cases came from a second reading of the plan and the specification. Each
-finding below gives the failing case, its severity, the fix (or the reason
-for none) and the test or run that covers it. The state column says what
+The plan of Abirs was reviewed before any design work, two further cases
+came from a second reading of the plan and the specification, and the
+central cells were reviewed once they had landed. Each finding below gives
+the failing case, its severity, the fix (or the reason for none) and the
+test or run that covers it. The state column says what
 the present build does about it: closed, open (with the step that will
 close it), or partly closed.
 
@@ -45,7 +46,7 @@ The findings R1 to R9 are listed in the following table.
      - The well is drawn without the isolbox recognition layer and text,
        and its junctions are carried as capacitors in the project's
        extraction.
-     - lvs of switch_cell in ``signoff run signoff/ka_cells.toml`` (4 devices
+     - lvs of switch_cell in ``signoff run signoff/spdt_ka.toml`` (4 devices
        and 5 ports match), and ``tests/test_switch_cell.py`` (capacitor form
        against isolbox form within 0.1 dB at 26.5, 33 and 40 GHz).
      - closed
@@ -56,7 +57,7 @@ The findings R1 to R9 are listed in the following table.
      - high
      - ``inductor2 LA LB SUB`` with the body also named inductor, d with the
        deck's meaning, and a spiral check that applies the deck's rules.
-     - lvs of spiral_test in ``signoff run signoff/ka_cells.toml``, and
+     - lvs of spiral_test in ``signoff run signoff/spdt_ka.toml``, and
        ``tests/test_spiral_check.py`` and ``tests/test_spiral_geometry.py``
        (deck reading within 0.15 % at five geometries).
      - closed
@@ -66,7 +67,7 @@ The findings R1 to R9 are listed in the following table.
      - high
      - RN feeds each well, and Coff and the terminal capacitances come from
        the cell_ac bench on the extracted cell.
-     - cell_ac in ``signoff run signoff/ka_cells.toml`` (Coff 23.4 to
+     - cell_ac in ``signoff run signoff/spdt_ka.toml`` (Coff 23.4 to
        24.0 fF over the corners); sp_through and sp_isolate come with
        spdt_ka.
      - open (benches and sizing of spdt_ka)
@@ -146,3 +147,92 @@ Both cases held for the plan. They are listed in the following table.
      - ``tests/test_build.py``: removing all but one drain TopVia1 cut of the
        switch cell raises its on resistance from 13.38 to 15.62 Ohm.
      - partly closed (the whole switch with spirals is open)
+
+3 Findings of the review of the central cells
+=============================================
+
+The review of the central cells built a fresh clone with an empty HOME,
+checked the spiral model against an independent calculation on the drawn
+layout, and ran eight mutations of the product code. Its findings on the
+configuration, the spiral model and the build are listed in the following
+table, numbered as in the review. Its findings on the plan (C5 to C9 and
+C11: the off capacitance, the tuning of rfin, the cell wiring in the
+sizing, the operating-point bench, the CI budget and the wiring resistance
+of cells with spirals) are carried by the plan and close with the whole
+switch, its extraction, its benches and its sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - C1
+     - Every row of the cells' own configuration was a stretch row, so
+       signoff's spec check ended in 'no binding row is measured by a
+       bench', and the pending row blamed signoff for it.
+     - high
+     - The cells and their four characterisation rows moved into
+       ``signoff/spdt_ka.toml`` beside the locked limits of the switch, and
+       the 'tool:' row was dropped.
+     - ``signoff run signoff/spdt_ka.toml`` in CI (drc, lvs and pex of both
+       cells pass, the four rows are printed at tt, ss and ff and at -40,
+       27 and 125 C), and ``signoff/pending``, which holds no row of the
+       cells.
+     - closed
+   * - C2
+     - Ls read 9 to 11 % above the partial-inductance sum of the drawn
+       spirals (spiral_test 1083 pH against 992 pH), so a tank sized on it
+       resonates 4.5 % high.
+     - high
+     - K1 and K2 refit to the drawn sums over the design range (largest
+       error 2.91 %).
+     - ``tests/test_spiral_model.py``: the refit Ls against the drawn sum
+       within 3 % at spiral_test and at eight geometries of the range, the
+       fit table against the constants, and the tank of the 56 um cell
+       within 1.5 % of 33 GHz.
+     - closed
+   * - C3
+     - Rs at 33 GHz read 1.9 times high (10.4 Ohm for spiral_test), because
+       the current was taken in one skin depth under one face of the track.
+     - high
+     - The current on the whole perimeter with a crowding factor for the
+       corners and the adjacent turns, with the TopMetal1 underpasses and
+       leads and the TopVia2 arrays added (7.30 Ohm).
+     - ``tests/test_spiral_resistance.py``: Rs against a two-dimensional
+       current solve within 15 % at five geometries, and the DC resistance
+       against a hand figure within 2 %.
+     - closed
+   * - C4
+     - Rs had no temperature dependence, and a linear scaling of a
+       skin-limited resistance reads 37 % high at 125 C where the solve
+       gives 17 %.
+     - medium
+     - tc1 and tc2 of the square root of the resistivity on each metal part
+       of Rs.
+     - ``tests/test_spiral_resistance.py`` (the solve repeated at -40 and
+       125 C within 15 %, and the rise from 27 to 125 C within 3 % of the
+       solve's) and ``tests/test_spiral_model.py`` (ngspice at -40 and
+       125 C against Python within 0.1 %).
+     - closed
+   * - C10a
+     - The mutant that relaxes the bar length bound in
+       ``abirs/inductance.py`` from ``length <= 0`` to ``length < 0``
+       survived, because the test checked only the exception type.
+     - low
+     - The test matches the error text.
+     - ``tests/test_inductance.py::test_missing_thickness_fails``
+     - closed
+   * - C10b
+     - Two KLayout runs at once broke each other through the file that the
+       kit's PCell code writes into the shared temporary folder (1 of 16
+       simultaneous PCell draws failed with a shared /tmp).
+     - medium
+     - Every KLayout and kpex run of the build gets its own TMPDIR.
+     - ``tests/test_build.py``: each run's TMPDIR lies in its own folder,
+       and two builds at once into separate folders both pass.
+     - closed

@@ -31,9 +31,10 @@ The sources of the element formulas are listed in the following table.
 Element  Source
 ======== =====================================================================
 Ls       modified Wheeler expression, Mohan, Hershenson, Boyd and Lee, "Simple
-         accurate expressions for planar spiral inductances"
-Rs       sheet resistance with skin depth, Yue and Wong, "Physical modeling of
-         spiral inductors on silicon"
+         accurate expressions for planar spiral inductances", with K1 and K2
+         refit to partial-inductance sums of the drawn spirals (section 1.1)
+Rs       skin current on the whole perimeter of each track, with a crowding
+         factor for the corners and the adjacent turns (section 1.2)
 Cs       TopMetal1 underpass and TopMetal2 sidewalls, each weighted by the
          voltage between the two conductors (section 1.3)
 Cp, Rp   oxide and substrate under the conductor, Yue and Wong, "Physical
@@ -44,8 +45,7 @@ Q        equation 2 of the switch paper, section 2-1
 1.1 Series inductance
 ---------------------
 
-Ls is the modified Wheeler expression with the octagon coefficients
-K1 = 2.25 and K2 = 3.55, with d_in = d:
+Ls is the modified Wheeler expression with d_in = d:
 
 .. math::
 
@@ -53,19 +53,94 @@ K1 = 2.25 and K2 = 3.55, with d_in = d:
    d_{avg} = \frac{d_{out} + d}{2}, \qquad
    \rho = \frac{d_{out} - d}{d_{out} + d}
 
+The published octagon coefficients (K1 = 2.25, K2 = 3.55) read 9 to 11 %
+above a partial-inductance sum over the drawn segments of the spirals that
+the generator draws. For spiral_test (w 5 um, s 2.1 um, d 60 um, 3 turns)
+they give 1083 pH against a sum of 992 pH. The coefficients are therefore
+refit to that sum, which ``abirs.inductance`` evaluates over the drawn
+centre line with the track's width and thickness (Grover's self terms and
+Neumann mutual terms). The leads are cut at the edge of the IND marker,
+where the deck places the model's terminals.
+
+The fit is the minimax of the relative error over the 276 drawable
+geometries of the grid below, each (w, s, n) also at its least drawable d.
+It gives K1 = 1.9325 and K2 = 2.9862, with a largest error of 2.91 %. The
+fit and every point of it are written by
+``python -m abirs.spiral_model --fit-inductance doc/spiral_inductance_fit.csv``.
+The sizing keeps its spirals inside this range, and
+``abirs.spiral_model.in_fit_range`` tells whether a geometry lies in it.
+
+======== =================================== ===========================
+Quantity Range                               Grid
+======== =================================== ===========================
+w        5 to 10 um                          5, 6, 7, 8, 10 um
+s        2.1 to 4 um                         2.1, 2.5, 3, 4 um
+d        least drawable (51 um at w 5 um)    45 to 120 um in 15 um steps
+         to 120 um
+n        2 to 4 turns                        2, 3, 4
+======== =================================== ===========================
+
+At spiral_test the refit expression gives 1004 pH, 1.6 % above the sum.
+
 1.2 Series resistance
 ---------------------
 
-The resistivity of TopMetal2 is its sheet resistance times its thickness,
-rho_m = R_sh t_TM2. The current is taken to flow in one skin depth:
+Rs is the sum of four parts: the TopMetal2 winding, the TopMetal1
+underpasses, the TopMetal1 leads from their landings to the marker edge
+(1.5 w + 10 um each) and the 2 n TopVia2 arrays. Each array holds the
+largest square of cuts that fits a w by w landing, at 1.1 Ohm per cut.
+
+At 33 GHz the skin depth of TopMetal2 is 0.50 um and that of TopMetal1
+0.53 um, against thicknesses of 3 and 2 um. The current of a track then
+flows in one skin depth around its whole perimeter, and it crowds towards
+the corners and towards the edges of the winding, where the field of the
+other turns adds. A track of width w and thickness t carries
 
 .. math::
 
+   R' = \frac{\rho_m F}{2 \delta (w + t)}, \qquad
    \delta = \sqrt{\frac{\rho_m}{\pi f \mu_0}}, \qquad
-   R_s = \frac{\rho_m l}{w \delta (1 - e^{-t_{TM2}/\delta})}
+   F_k = F_0 + F_e \frac{(n - 1) w}{p} \frac{1}{(2 m_k + 1)^2}
 
-At 33 GHz the skin depth is 0.503 um, so Rs is about six times the DC
-resistance of the winding.
+per unit length, where m_k is the number of turns between turn k and the
+nearer edge of the winding (0 for the outer and the inner turn). The winding
+takes the mean of F_k weighted by the length of each turn, which is in
+proportion to its apothem a_k = (d + w)/2 + (n - 1 - k) p. The underpasses
+and leads take F_0.
+
+The crowding coefficients F_0 = 1.2753 and F_e = 0.4101 are a least-squares
+fit to a two-dimensional current solve of one side of the winding, in which
+the n tracks are cut into filaments graded towards their surfaces and carry
+the same current. The fit covers w of 4 to 10 um, s of 2.1 to 4 um and 1 to
+4 turns at -40, 27 and 125 C, and its largest error on one track is 9.6 %.
+The solve and the fit are in ``tests/crosssection.py``
+(``python tests/crosssection.py`` prints the fit). Kuhn and Ibrahim's
+eddy-current expression was not used, because it holds below the critical
+frequency of the winding, which is about 1.2 GHz here.
+
+The resistivities follow the temperature with the coefficients of the
+process specification (3800 ppm/K for TopMetal2 and 3700 ppm/K for
+TopMetal1, about 27 C). A skin-limited resistance follows the square root of
+resistivity, so each metal part of Rs carries tc1 = a/2 and tc2 = -a^2/8 in
+the SPICE model, which is sqrt(1 + a (T - 27)) to second order. The
+specification gives no temperature coefficient for TopVia2, so the arrays
+keep 1.1 Ohm per cut. The back-end resistances take their typical values at
+every process corner.
+
+Rs of spiral_test is held against the solve in
+``tests/test_spiral_resistance.py``. It is given in the following table,
+with the winding from the solve of its three tracks and the other parts as
+in the model. The solve's winding rises 17 % from 27 to 125 C, where a
+linear scaling of the resistivity gives 37 %.
+
+=========== ============== ============= =============== ==========
+Temperature Rs, model      Winding,      Winding, solve  DC
+            (Ohm)          model (Ohm)   (Ohm)           (Ohm)
+=========== ============== ============= =============== ==========
+-40 C       6.54           4.49          4.56            3.08
+27 C        7.30           5.20          5.31            3.57
+125 C       8.25           6.08          6.23            4.28
+=========== ============== ============= =============== ==========
 
 1.3 Capacitance across the terminals
 ------------------------------------
@@ -196,7 +271,7 @@ is the frequency at which the third factor is zero.
 ---------------------
 
 The constants of the model are typical values, given in the following table
-with their sources. The first six are also read from the kit's typical
+with their sources. The first seven are also read from the kit's typical
 interconnect technology file by a test, which fails on a difference above
 0.5 %.
 
@@ -206,6 +281,7 @@ Constant                                   Value        Source
 TopMetal2 sheet resistance R_sh            11 mOhm/sq   SG13G2 Process Specification Rev. 1.2, section 2.13
                                                         Resistances, Line Width Deltas, Temperature
                                                         Coefficients (RSTM2)
+TopMetal1 sheet resistance                 18 mOhm/sq   same, section 2.13 (RSTM1)
 TopMetal2 thickness t_TM2                  3.0 um       same, section 2.16 Layer Thickness Values (TTM2)
 TopMetal1 thickness                        2.0 um       same, section 2.16 (TTM1)
 Oxide between TopMetal1 and TopMetal2 t_ox 2.8 um       same, section 2.16 (TILTM2)
@@ -214,6 +290,9 @@ TopMetal2 height over silicon h            11.23 um     same, section 2.16, sum 
                                                         TSTI
 Oxide relative permittivity eps_ox         4.1          same, section 1.1 Main Processing Sequence and
                                                         Cross-Section Schematic (Fig. 1.1.1)
+TopMetal2 temperature coefficient          3800 ppm/K   same, section 2.13 (TC1RSTM2), about 27 C
+TopMetal1 temperature coefficient          3700 ppm/K   same, section 2.13 (TC1RSTM1), about 27 C
+TopVia2 resistance                         1.1 Ohm/cut  same, section 2.14 Contact & Via Resistances (RTV2)
 Substrate resistivity rho_sub              50 Ohm cm    same, section 2.13 (RSBLK), and Fig. 1.1.2 of
                                                         section 1.1
 Silicon relative permittivity eps_si       11.9         same, section 1.1 (Fig. 1.1.2)
@@ -226,15 +305,17 @@ Capacitances.
 1.7 Units and SPICE model
 -------------------------
 
-Lengths are in um in Python (``abirs.spiral``) and in metres in SPICE, and
-element values are in henries, ohms and farads. The SPICE model is
+Lengths are in um in Python (``abirs.spiral_model``) and in metres in SPICE,
+and element values are in henries, ohms and farads. The SPICE model is
 ``models/inductor2.lib``, which is written by
-``python -m abirs.spiral --write-lib models/inductor2.lib``. It defines the
+``python -m abirs.spiral_model --write-lib models/inductor2.lib``. It defines the
 subcircuit ``inductor2 LA LB SUB`` with the parameters w, s, d, nr_r and
 postsim, and the same body again as ``inductor``, the name the kit's LVS
 deck extracts. Every element value is a parameter expression of w, s, d and
 nr_r, evaluated with the same formulas as Python. The model holds for nr_r
-from 1 to 6, and any other nr_r stops ngspice.
+from 1 to 6, and any other nr_r stops ngspice. Rs is three resistors in
+series (winding, TopMetal1 parts and TopVia2 arrays), so that each carries
+its own temperature coefficients.
 
 With postsim = 0 (the schematic) the model contains Cp and Rp. With
 postsim = 1 (the extraction) Cp and Rp are removed, as the kit's rppd model
@@ -245,27 +326,57 @@ has exactly the admittance of Rp parallel to Cp. The series form is used
 because signoff reads a resistor between two nets of an extraction as wiring,
 which would join the terminal to the substrate.
 
-The model carries no temperature dependence. TopMetal2 resistance rises
-with temperature (TC1RSTM2 in section 2.13 of the process specification),
-so Rs at 125 C is higher than the model gives.
+Rs follows the simulation temperature as section 1.2 describes. Ls, Cs and
+the substrate branch carry no temperature dependence, and every element
+value is fixed at 33 GHz, so Rs at 40 GHz is about 10 % lower in the model
+than its skin-depth scaling would give.
 
 1.8 Element values
 ------------------
 
-The element values at three geometries are given in the following table.
-They are computed by ``abirs.spiral.elements``, and the Q column is held
-against ngspice .ac runs of the SPICE model by ``tests/test_spiral_model.py``.
-Cs,u is the underpass part and Cs,sw the sidewall part of Cs, Cp and Rp are
-per terminal, Q is at 33 GHz and f_SR is the self-resonance frequency.
+The element values at three geometries are given in the following table,
+at 27 C. They are computed by ``abirs.spiral_model.elements``, and the Q
+column is held against ngspice .ac runs of the SPICE model by
+``tests/test_spiral_model.py``. Cs,u is the underpass part and Cs,sw the
+sidewall part of Cs, Cp and Rp are per terminal, Q is at 33 GHz and f_SR is
+the self-resonance frequency.
 
 ========================= ======= ====== ======= ======== ====== ======== ===== =======
 w, s, d (um), n           Ls      Rs     Cs,u    Cs,sw    Cp     Rp       Q     f_SR
                           (pH)    (Ohm)  (fF)    (fF)     (fF)   (kOhm)         (GHz)
 ========================= ======= ====== ======= ======== ====== ======== ===== =======
-5, 2.1, 60, 3             1083    10.41  0.147   5.65     4.01   35.2     10.3  48.8
-4, 2.1, 50, 2             426     6.53   0.043   1.92     1.92   109      12.4  124
-8, 3, 90, 2               762     5.92   0.173   2.44     5.58   23.6     16.6  63.7
+5, 2.1, 60, 3             1004    7.30   0.147   5.65     4.01   35.2     14.1  50.7
+4, 2.1, 50, 2             389     4.21   0.043   1.92     1.92   109      17.7  130
+8, 3, 90, 2               696     3.84   0.173   2.44     5.58   23.6     23.1  66.6
 ========================= ======= ====== ======= ======== ====== ======== ===== =======
+
+1.9 Effect of the repaired Ls and Rs
+------------------------------------
+
+The first model took the published Wheeler coefficients and the current in
+one skin depth under one face of the track, with no temperature
+dependence. The figures of spiral_test at 33 GHz before and after the
+repair are given in the following table. Both come from the stretch rows of
+``signoff run signoff/spdt_ka.toml`` on its extraction at tt, the first in
+the run of the landing that added the central cells and the second in the
+run of the landing that repaired the model. L is Im(Z)/omega with LB
+grounded, so it includes the rise towards self-resonance.
+
+=========== ================ ================ ================
+Model       L at 27 C (pH)   Q at 27 C        Q at -40 / 125 C
+=========== ================ ================ ================
+first       2153             9.46             9.46 / 9.46
+repaired    1866             13.07            14.36 / 11.75
+=========== ================ ================ ================
+
+The tank of the 56 um switch cell (Coff = 23.58 fF from cell_ac at tt and
+27 C) needs Ls = 0.986 nH for 33 GHz. A three-turn spiral of w 5 um and
+s 2.1 um sized with the published coefficients has d = 55.1 um, and its
+drawn partial sum of 904 pH resonates the cell at 34.47 GHz. Sized with the
+refit coefficients it has d = 59.0 um and resonates at 33.22 GHz. These
+figures are printed by ``test_tank_of_the_56_um_cell`` in
+``tests/test_spiral_model.py``, and they leave out the spiral's own Cs and
+Cp, which the sizing adds.
 
 2 Switch cell and extraction
 ============================

@@ -2,13 +2,15 @@
 # test_build.py   abirs build: bad inputs and the switch cell extraction
 # ----------------------------------------------------------------------------
 
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from abirs import bias, build, cli, ngspice
-from abirs.layout import layers
+from abirs import bias, build, cli, extract, ngspice
+from abirs.layout import kit_pcells, layers
 
 CASES = Path(__file__).parent / "cases" / "build"
 VDD = 1.2
@@ -108,3 +110,50 @@ def test_fewer_via_cuts_raise_on_resistance(switch_build, tmp_path):
     print(f"on resistance {intact:.2f} Ohm intact, {cut:.2f} Ohm with one "
           f"of {len(top_row)} drain TopVia1 cuts")
     assert cut > intact + 1.0
+
+
+# ----------------------------------------------------------------------------
+# Builds side by side
+# ----------------------------------------------------------------------------
+
+def test_two_builds_at_once(tmp_path):
+    # Both builds draw the kit's PCells through klayout at the same time,
+    # which broke while every run shared one temporary folder.
+    roots = [tmp_path / "first", tmp_path / "second"]
+    runs = []
+    for root in roots:
+        root.mkdir()
+        runs.append(subprocess.Popen(
+            [sys.executable, "-m", "abirs", "build",
+             str(CASES / "switch_only.toml")], cwd=root,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
+    outputs = [run.communicate(timeout=900)[0] for run in runs]
+    for root, run, output in zip(roots, runs, outputs):
+        assert run.returncode == 0, output
+        for folder, suffix in (("netlist", "spice"), ("gds", "gds"),
+                               ("pex", "spice")):
+            assert (root / "build" / folder / f"switch_cell.{suffix}"
+                    ).is_file(), output
+
+
+def test_each_klayout_run_has_its_own_temporary_folder(tmp_path,
+                                                      monkeypatch):
+    # The race itself is rare (1 of 16 simultaneous PCell draws failed with
+    # a shared /tmp), so the environment of each run is checked instead.
+    seen = []
+
+    def record(command, env, **keywords):
+        seen.append(env["TMPDIR"])
+        raise FileNotFoundError(command[0])
+
+    monkeypatch.setattr(kit_pcells.subprocess, "run", record)
+    monkeypatch.setattr(extract.subprocess, "run", record)
+    monkeypatch.setattr(extract, "kpex_command", lambda: "kpex")
+    for index in range(2):
+        with pytest.raises(kit_pcells.PcellError):
+            kit_pcells.draw([], tmp_path / f"draw{index}" / "out.gds")
+        with pytest.raises(FileNotFoundError):
+            extract.run_kpex(tmp_path / "cell.gds", "cell", tmp_path / "x",
+                             tmp_path / f"kpex{index}", "CC")
+    assert len(set(seen)) == 4
+    assert all(Path(folder).is_relative_to(tmp_path) for folder in seen)

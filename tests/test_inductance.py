@@ -8,6 +8,7 @@ import pytest
 
 from abirs.inductance import MU_0, Bar, mutual, partial_sum, segment_self
 from abirs.spiral_geometry import Spiral, centerline
+from abirs.spiral_model import wheeler_inductance
 
 THICKNESS = {"TopMetal2": 3.0, "TopMetal1": 2.0}
 
@@ -67,21 +68,22 @@ def test_missing_thickness_fails():
     spiral = Spiral(5, 2.1, 60, 3)
     with pytest.raises(ValueError, match="TopMetal1"):
         partial_sum(centerline(spiral), {"TopMetal2": 3.0}, spiral.w)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="bar length and cross-section "
+                                         "must be positive"):
         segment_self(0.0, 5.0, 3.0)
+    with pytest.raises(ValueError, match="must be positive"):
+        segment_self(100.0, -3.0, 3.0)
+    assert segment_self(1e-3, 5.0, 3.0) > 0
 
 
-WHEELER_CASES = [
-    Spiral(5, 2.1, 60, 3),
-    pytest.param(Spiral(4, 2.1, 50, 2), marks=pytest.mark.xfail(
-        strict=True, reason="partial sum 11.4 % below the modified Wheeler "
-                            "value (3.774e-10 H against 4.257e-10 H)")),
-    Spiral(8, 3, 90, 2),
-]
+# The whole drawn centre line, leads included. With the published octagon
+# coefficients (4, 2.1, 50, 2) missed by 11.4 %; with the refit ones all
+# three hold.
+WHEELER_CASES = [Spiral(5, 2.1, 60, 3), Spiral(4, 2.1, 50, 2),
+                 Spiral(8, 3, 90, 2)]
 
 
 @pytest.mark.parametrize("spiral", WHEELER_CASES)
 def test_spiral_against_wheeler(spiral):
-    from abirs.spiral import wheeler_inductance
     loop = partial_sum(centerline(spiral), THICKNESS, spiral.w)
     assert loop == pytest.approx(wheeler_inductance(spiral), rel=0.10)

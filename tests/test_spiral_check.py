@@ -11,10 +11,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from abirs.checks import spiral as spiral_check
-from abirs.checks.spiral import CheckError, Expected, check, measure
+from abirs.checks import spiral_check
+from abirs.checks.spiral_check import CheckError, Expected, check, measure
 from abirs.layout import layers
-from abirs.layout.spiral import draw_spiral
+from abirs.layout.spiral_layout import draw_spiral
 from abirs.spiral_geometry import Spiral
 
 GEOMETRIES = [Spiral(5, 2.1, 60, 3), Spiral(4, 2.1, 50, 2),
@@ -267,7 +267,7 @@ def test_check_netlist(pair):
 
 
 def run_cli(gds, netlist):
-    return subprocess.run([sys.executable, "-m", "abirs.checks.spiral",
+    return subprocess.run([sys.executable, "-m", "abirs.checks.spiral_check",
                            str(gds), "--netlist", str(netlist)],
                           cwd=ROOT, capture_output=True, text=True)
 

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -13,7 +12,7 @@ import pytest
 
 from abirs import kit
 from abirs.layout import layers
-from abirs.layout.spiral import bounding_box, draw_spiral, lead_ends
+from abirs.layout.spiral_layout import bounding_box, draw_spiral, lead_ends
 from abirs.spiral_geometry import (LEAD_STUB, TOP, UNDER, GeometryError,
                                    Spiral, centerline, conductor_length,
                                    least_inner_diameter, lead_length,
@@ -177,8 +176,7 @@ def test_kit_deck_reads_the_spiral(tmp_path):
     layout, _ = drawn(spiral, "deck_spiral")
     gds = tmp_path / "deck_spiral.gds"
     layout.write(str(gds))
-    environment = dict(os.environ, PDK="ihp-sg13g2",
-                       PDK_ROOT=str(kit.pdk_root().parent))
+    environment = kit.tool_environment(tmp_path)
     result = subprocess.run(
         [str(KPEX), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds),
          "--cell", "deck_spiral", "--2.5D", "--mode", "CC",

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import json
-import os
 import subprocess
 import tempfile
 from pathlib import Path
@@ -56,7 +55,8 @@ def draw(requests: list[dict], output: Path) -> Path:
         script_file.write_text(
             f"REQUESTS = {str(request_file)!r}\n"
             f"OUTPUT = {str(output)!r}\n" + SCRIPT)
-        environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_dir()))
+        environment = dict(kit.tool_environment(Path(scratch)),
+                           KLAYOUT_PATH=str(kit.klayout_dir()))
         try:
             result = subprocess.run(
                 ["klayout", "-zz", "-t", "-r", str(script_file)],

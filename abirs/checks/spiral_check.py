@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# spiral.py   drawn spirals compared with the schematic's inductor2 lines
+# spiral_check.py   drawn spirals compared with the schematic's inductor2 lines
 # ----------------------------------------------------------------------------
 """Spiral layout check.
 
@@ -359,7 +359,7 @@ def check_netlist(gds_path, netlist_path) -> list[str]:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(
-        prog="python -m abirs.checks.spiral",
+        prog="python -m abirs.checks.spiral_check",
         description="Compare drawn spirals with the schematic's inductor2 "
                     "lines.")
     parser.add_argument("gds")

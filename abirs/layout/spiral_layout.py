@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# spiral.py   octagonal spiral inductor cell on TopMetal2
+# spiral_layout.py   octagonal spiral inductor cell on TopMetal2
 # ----------------------------------------------------------------------------
 
 import math
@@ -26,7 +26,7 @@ EPSILON = 1e-6
 
 
 def _grid() -> float:
-    return geometry.rules()["grid"]
+    return geometry.spiral_rules()["grid"]
 
 
 def _direction(start, end) -> tuple[int, int]:
@@ -87,7 +87,7 @@ def _outline(points, width, start_extension, end_extension):
 
 def _via_boxes(centre, width):
     """TopVia2 cuts of one w by w landing, as boxes in grid steps."""
-    table = geometry.rules()
+    table = geometry.spiral_rules()
     grid = table["grid"]
     count = geometry.vias_per_side(width)
     cut, pitch = table["TV2_a"], table["TV2_a"] + table["TV2_b"]
