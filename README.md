@@ -34,10 +34,14 @@ on the extracted netlists of the last build:
 
     signoff sim signoff/spdt_ka.toml cell_ac --corner ss --at temp=125
 
-Refit the spiral model's Wheeler coefficients and rewrite the model:
+Refit the spiral model's Wheeler coefficients, copy the printed K1 and K2
+into `abirs/spiral_model.py`, and rewrite the SPICE model:
 
     .venv/bin/python -m abirs.spiral_model --fit-inductance doc/spiral_inductance_fit.csv
     .venv/bin/python -m abirs.spiral_model --write-lib models/inductor2.lib
+
+The crowding coefficients of Rs come from the two-dimensional current solve
+in the tests, whose fit `.venv/bin/python tests/crosssection.py` prints.
 
 ## Tools
 
