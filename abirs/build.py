@@ -23,7 +23,6 @@ PORTS = {"spiral_test": list(netlist.SPIRAL_PORTS),
          "switch_cell": list(netlist.SWITCH_PORTS)}
 INNER_NETS = {"gate", "body", "well"}
 TAP_SIZE = 2.0
-PIN_LENGTH = 2.0    # um, inside the lead stub outside the marker
 
 
 class BuildError(RuntimeError):
@@ -42,11 +41,11 @@ def spiral_test_layout(spiral: Spiral, path: Path) -> None:
                                      instance="XL1")
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
 
-    # leads labelled outside the marker, where the deck keeps the metal
+    # ports on the TopMetal2 lead landings, outside the marker
     for terminal, (x, y) in spiral_layout.lead_ends(spiral).items():
         half = spiral.w / 2
-        pin(top, "TopMetal1", terminal.lower(), x - half, y, x + half,
-            y + PIN_LENGTH)
+        pin(top, "TopMetal2", terminal.lower(), x - half, y - half, x + half,
+            y + half)
 
     # substrate tap beside the marker
     left, bottom = cell.dbbox().left, cell.dbbox().bottom
@@ -73,23 +72,13 @@ def switch_cell_layout(cell: switch_layout.SwitchCell, path: Path,
 # Extraction
 # ----------------------------------------------------------------------------
 
-def spiral_branch(name: str, terminal: str, substrate: str,
-                  params: dict) -> list[str]:
-    """Substrate network of a drawn spiral, from the deck's sizes."""
-    drawn = Spiral(w=extract.spice_number(params["w"]) * 1e6,
-                   s=extract.spice_number(params["s"]) * 1e6,
-                   d=extract.spice_number(params["d"]) * 1e6,
-                   turns=int(extract.spice_number(params["nr_r"])))
-    return spiral_model.substrate_network(name, terminal, substrate, drawn)
-
-
 def extract_cell(name: str, gds: Path, schematic: Path, scratch: Path,
                  output: Path) -> str:
     """Own extraction of one cell; returns a line for the build report.
 
-    Cells without spirals take kpex's RC network. kpex cannot take the
-    deck's inductor into either its RC network or its netlist, so cells
-    with spirals join the deck's devices with the 2.5D capacitances.
+    kpex's RC mode cannot read the spiral's pin layer, so a cell with
+    spirals is extracted from a copy without them, and each spiral model is
+    joined between its labelled lead ends.
     """
     wells = []
     for well in extract.drawn_wells(gds, name):
@@ -97,31 +86,21 @@ def extract_cell(name: str, gds: Path, schematic: Path, scratch: Path,
         values = junctions.capacitances(well, scratch / f"junction_{body}")
         wells.append((body, ring, values["body_well"], values["well_sub"]))
     header = (f"* {name} extracted netlist, written by abirs.extract from "
-              "the kit LVS deck and kpex 2.5D")
+              "kpex 2.5D RC")
 
-    if not extract.has_spiral(gds, name):
-        run = extract.run_kpex(gds, name, schematic, scratch / f"kpex_{name}",
-                               "RC")
-        text = extract.rc_netlist(run / f"{name}{extract.NETLIST_SUFFIX}",
-                                  name, PORTS[name], wells,
-                                  SUBSTRATE_NETS[name], header)
-        output.write_text(text)
-        return f"{name}: kpex RC extraction, {text.count(chr(10) + 'R')} " \
-               "wiring resistors"
-
-    run = extract.run_kpex(gds, name, schematic, scratch / f"kpex_{name}",
-                           "CC")
-    _, devices = extract.read_devices(run / f"{name}{extract.DEVICE_SUFFIX}")
-    capacitances = extract.read_capacitances(
-        run / f"{name}{extract.CAPACITANCE_SUFFIX}")
-    names = extract.Names(set(PORTS[name]) | INNER_NETS,
-                          SUBSTRATE_NETS[name])
-    text = extract.join(name, PORTS[name], devices, capacitances, names,
-                        spiral_branch, wells, header)
+    spirals, source = [], gds
+    if extract.has_spiral(gds, name):
+        source = scratch / f"cut_{name}" / f"{name}.gds"
+        spirals = extract.cut_spirals(gds, name, source)
+    run = extract.run_kpex(source, name, schematic, scratch / f"kpex_{name}")
+    text = extract.rc_netlist(run / f"{name}{extract.NETLIST_SUFFIX}",
+                              name, PORTS[name], wells, SUBSTRATE_NETS[name],
+                              header, spirals, spiral_model.substrate_network)
     output.write_text(text)
-    wiring = sum(value for _, _, value in capacitances)
-    return f"{name}: kpex 2.5D capacitance {wiring * 1e15:.2f} fF, joined " \
-           "with the deck's devices"
+    resistors = sum(1 for line in text.splitlines() if line[:1] in "Rr")
+    joined = f", spirals {' '.join(s.label for s in spirals)} joined" \
+        if spirals else ""
+    return f"{name}: kpex RC extraction, {resistors} resistors{joined}"
 
 
 # ----------------------------------------------------------------------------
@@ -148,7 +127,7 @@ def build(design_path: Path, root: Path = Path(".")) -> list[str]:
                 spiral_test_layout(item, gds)
                 failures = spiral_check.check_netlist(gds, schematic)
                 if failures:
-                    raise BuildError("spiral check failed:\n  "
+                    raise BuildError(f"{name}: spiral check failed:\n  "
                                      + "\n  ".join(failures))
                 report.append(f"{name}: spiral check passed")
             else:

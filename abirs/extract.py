@@ -1,53 +1,30 @@
 # ----------------------------------------------------------------------------
-# extract.py   own extraction: kit deck devices joined with kpex capacitance
+# extract.py   kpex RC extraction, spiral models joined at leads
 # ----------------------------------------------------------------------------
 
-import csv
-import math
 import os
-import re
 import shutil
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from abirs import kit, units
+from abirs.checks import spiral_check
 from abirs.layout import layers
+from abirs.spiral_geometry import Spiral
 
-# kpex 0.6.12 stops before its own netlist on any layout with a spiral, as it
-# has no mapping for the deck's inductor class. By then it has written the
-# deck's device netlist and the 2.5D capacitance table, which are joined here.
+# Cells without spirals take kpex's RC network as it is. kpex 0.6.12 in RC
+# mode refuses the IND pin layer (27/2), so a cell with spirals is extracted
+# from a copy without them (see the section on cells with spirals).
 
-DEVICE_SUFFIX = "_extracted.cir"
-CAPACITANCE_SUFFIX = "_k25d_pex_netlist.csv"
 NETLIST_SUFFIX = "_k25d_pex_netlist.spice"
-SUBSTRATE = "VSUBS"
-TAPS = ("ptap1", "ntap1")
-MOS_KEEP = ("w", "l", "ng", "as", "ad", "ps", "pd")
-RESISTOR_KEEP = ("w", "l", "ps", "b")
-SPIRAL_KEEP = ("w", "s", "d", "nr_r")
+KIT_RESISTORS = ("rppd", "rsil", "rhigh")
 
 
 class ExtractionError(RuntimeError):
     pass
-
-
-def spice_number(raw: str) -> float:
-    """A SPICE number such as 2.097u or 4p."""
-    try:
-        return units.spice_number(raw)
-    except ValueError as error:
-        raise ExtractionError(str(error)) from error
-
-
-@dataclass
-class Device:
-    name: str
-    kind: str
-    nets: list
-    params: dict = field(default_factory=dict)
 
 
 # ----------------------------------------------------------------------------
@@ -65,35 +42,28 @@ def kpex_command() -> str:
     return str(path)
 
 
-def run_kpex(gds: Path, cell: str, schematic: Path, folder: Path,
-             mode: str) -> Path:
-    """Run kpex's 2.5D engine (mode CC or RC); return its run folder."""
-    if mode not in ("CC", "RC"):
-        raise ExtractionError(f"unknown kpex mode {mode}")
+def run_kpex(gds: Path, cell: str, schematic: Path, folder: Path) -> Path:
+    """Run kpex's 2.5D engine in RC mode; return its run folder."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     environment = kit.tool_environment(folder)
     command = [kpex_command(), "extract", "--pdk", "ihp-sg13g2",
                "--gds", str(gds), "--cell", cell,
-               "--schematic", str(schematic), "--2.5D", "--mode", mode,
+               "--schematic", str(schematic), "--2.5D", "--mode", "RC",
                "--cache-lvs", "False", "--out-dir", str(folder),
                "--threads", "1"]
     result = subprocess.run(command, env=environment, capture_output=True,
                             text=True, timeout=1800)
     (folder / "kpex_run.txt").write_text(result.stdout + result.stderr)
-    run = folder / f"{cell}__{cell}"
-    needed = (DEVICE_SUFFIX, CAPACITANCE_SUFFIX) if mode == "CC" \
-        else (NETLIST_SUFFIX,)
-    if mode == "RC" and result.returncode != 0:
-        raise ExtractionError(f"kpex RC run failed (exit "
+    if result.returncode != 0:
+        raise ExtractionError(f"{cell}: kpex RC run failed (exit "
                               f"{result.returncode}); see "
                               f"{folder / 'kpex_run.txt'}")
-    for suffix in needed:
-        if not (run / f"{cell}{suffix}").is_file():
-            raise ExtractionError(
-                f"kpex wrote no {cell}{suffix} (exit {result.returncode}); "
-                f"see {folder / 'kpex_run.txt'}")
+    run = folder / f"{Path(gds).stem}__{cell}"
+    if not (run / f"{cell}{NETLIST_SUFFIX}").is_file():
+        raise ExtractionError(f"{cell}: kpex wrote no {cell}{NETLIST_SUFFIX}; "
+                              f"see {folder / 'kpex_run.txt'}")
     return run
 
 
@@ -133,105 +103,6 @@ def _logical_lines(text: str) -> list[str]:
         else:
             lines.append(stripped)
     return lines
-
-
-def read_devices(path: Path) -> tuple[list[str], list[Device]]:
-    """Ports and devices of the kit deck's netlist of one cell."""
-    if not path.is_file():
-        raise ExtractionError(f"device netlist missing: {path}")
-    ports, devices, inside = None, [], False
-    for line in _logical_lines(path.read_text()):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if inside:
-                raise ExtractionError(f"{path}: nested .subckt")
-            ports, inside = words[2:], True
-        elif head == ".ends":
-            inside = False
-        elif not inside:
-            raise ExtractionError(f"{path}: line outside the subcircuit: "
-                                  f"{line}")
-        else:
-            devices.append(_device(words, path))
-    if ports is None:
-        raise ExtractionError(f"{path}: no subcircuit")
-    return ports, devices
-
-
-def _device(words: list[str], path: Path) -> Device:
-    positional = [word for word in words[1:] if "=" not in word]
-    params = {}
-    for word in words[1:]:
-        if "=" in word:
-            key, _, raw = word.partition("=")
-            params[key.lower()] = raw
-    counts = {"M": 4, "R": 2, "L": 2}
-    letter = words[0][0].upper()
-    if letter not in counts or len(positional) < counts[letter] + 1:
-        raise ExtractionError(f"{path}: unparsed device line: "
-                              f"{' '.join(words)}")
-    kind = positional[-1]
-    nets = positional[:-1]
-    return Device(words[0], kind, nets, params)
-
-
-def read_capacitances(path: Path) -> list[tuple[str, str, float]]:
-    """Capacitances (F) of kpex's 2.5D table."""
-    if not path.is_file():
-        raise ExtractionError(f"capacitance table missing: {path}")
-    rows = list(csv.reader(path.read_text().splitlines(), delimiter=";"))
-    if not rows or [cell.strip() for cell in rows[0][:4]] != \
-            ["Device", "Net1", "Net2", "Capacitance [fF]"]:
-        raise ExtractionError(f"{path}: unexpected header")
-    found = []
-    for row in rows[1:]:
-        if not row:
-            continue
-        if len(row) < 4:
-            raise ExtractionError(f"{path}: short row {row}")
-        try:
-            femto = float(row[3])
-        except ValueError as error:
-            raise ExtractionError(f"{path}: unparsed value {row}") from error
-        if not math.isfinite(femto) or femto < 0:
-            raise ExtractionError(f"{path}: bad capacitance {row}")
-        found.append((row[1], row[2], femto * 1e-15))
-    return found
-
-
-# ----------------------------------------------------------------------------
-# Net names
-# ----------------------------------------------------------------------------
-
-class Names:
-    """Maps the deck's net aliases (LA|la, LA,la) to one name."""
-
-    def __init__(self, preferred: set[str], substrate: str):
-        self.preferred = preferred
-        self.substrate = substrate
-        self.merged: dict[str, str] = {}
-
-    def __call__(self, raw: str) -> str:
-        if raw == SUBSTRATE:
-            return self.substrate
-        aliases = re.split(r"[|,]", raw)
-        chosen = next((alias for alias in aliases if alias in self.preferred),
-                      None)
-        if chosen is None:
-            chosen = re.sub(r"[^A-Za-z0-9_]", "_", aliases[0].lstrip("$"))
-            chosen = f"n_{chosen}"
-        return self.merged.get(chosen, chosen)
-
-    def merge(self, first: str, second: str) -> None:
-        """Join two nets, as a tap joins its net to the substrate."""
-        a, b = self(first), self(second)
-        keep, drop = (a, b) if a in self.preferred else (b, a)
-        if keep != drop:
-            self.merged[drop] = keep
-            for key, target in list(self.merged.items()):
-                if target == drop:
-                    self.merged[key] = keep
 
 
 # ----------------------------------------------------------------------------
@@ -291,7 +162,7 @@ def well_nets(well: dict) -> tuple[str, str]:
 
 
 # ----------------------------------------------------------------------------
-# Join
+# Netlist lines
 # ----------------------------------------------------------------------------
 
 def _format(value: float) -> str:
@@ -308,118 +179,256 @@ def junction_lines(junctions: list[tuple[str, str, float, float]],
     return lines
 
 
-def join(cell: str, ports: list[str], devices: list[Device],
-         capacitances: list[tuple[str, str, float]], names: Names,
-         spiral_branch, junctions: list[tuple[str, str, float, float]],
-         header: str) -> str:
-    """The extracted netlist: devices, wiring capacitance, spiral substrate
-    branches and well junctions, with the schematic's port order."""
-    for device in devices:
-        if device.kind.lower() in TAPS:
-            names.merge(device.nets[0], device.nets[1])
+# ----------------------------------------------------------------------------
+# Cells with spirals
+# ----------------------------------------------------------------------------
+# The copy for kpex loses each IND marker with the TopMetal1, TopMetal2 and
+# TopVia2 inside it, as the kit deck drops that metal from the wiring, and
+# each lead gets a label of its own just outside the marker edge. kpex then
+# extracts the leads, straps and via arrays outside the marker, and the
+# spiral model, which holds everything inside the marker, joins the two
+# labelled nodes.
 
-    lines, counters = [], {"X": 0}
-    for device in devices:
-        kind = device.kind.lower()
-        if kind in TAPS:
+CUT_LAYERS = ("TopMetal2.drawing", "TopMetal2.pin", "TopMetal1.drawing",
+              "TopMetal1.pin", "TopVia2.drawing")
+CUT_TEXTS = ("TopMetal2.text", "TopMetal1.text", "TEXT.drawing")
+MARKER_LAYERS = ("IND.drawing", "IND.pin", "IND.text")
+LEAD_METALS = ("TopMetal2", "TopMetal1")
+LEAD_INSET = 0.1      # um, lead-end label beyond the marker edge
+
+
+@dataclass(frozen=True)
+class CutSpiral:
+    """One spiral taken out of the copy, with its labelled lead ends."""
+    label: str
+    spiral: Spiral
+    ends: tuple[str, str]
+
+    def instance(self, substrate: str) -> str:
+        sizes = " ".join(f"{key}={_format(value)}u" for key, value in
+                         (("w", self.spiral.w), ("s", self.spiral.s),
+                          ("d", self.spiral.d)))
+        return (f"{self.label} {self.ends[0]} {self.ends[1]} {substrate} "
+                f"inductor2 {sizes} nr_r={self.spiral.turns} postsim=1")
+
+
+def _texts(top: db.Cell, index: int) -> list[tuple[str, db.Point]]:
+    return [(shape.text.string, shape.text.trans.disp)
+            for shape in top.shapes(index).each() if shape.is_text()]
+
+
+def _lead_end(cell: str, label: str, terminal: str, pin: db.Box,
+              marker: db.Box, dbu: float) -> tuple[db.Point, db.Box]:
+    """Label point and pin box just outside the marker edge that the
+    spiral's IND pin crosses."""
+    inset = round(LEAD_INSET / dbu)
+    centre = pin.center()
+    if pin.bottom < marker.bottom:
+        y = marker.bottom
+        return (db.Point(centre.x, y - inset),
+                db.Box(pin.left, y - 2 * inset, pin.right, y))
+    if pin.top > marker.top:
+        y = marker.top
+        return (db.Point(centre.x, y + inset),
+                db.Box(pin.left, y, pin.right, y + 2 * inset))
+    if pin.left < marker.left:
+        x = marker.left
+        return (db.Point(x - inset, centre.y),
+                db.Box(x - 2 * inset, pin.bottom, x, pin.top))
+    if pin.right > marker.right:
+        x = marker.right
+        return (db.Point(x + inset, centre.y),
+                db.Box(x, pin.bottom, x + 2 * inset, pin.top))
+    raise ExtractionError(f"{cell}: pin {terminal} of spiral {label} does "
+                          f"not cross the edge of its IND marker")
+
+
+def cut_spirals(gds: Path, cell: str, output: Path) -> list[CutSpiral]:
+    """Write the copy without spirals; return the spirals taken out."""
+    try:
+        measured, problems = spiral_check.measure(gds)
+    except spiral_check.CheckError as error:
+        raise ExtractionError(f"{cell}: {error}") from error
+    if problems:
+        raise ExtractionError(f"{cell}: " + "; ".join(problems))
+    layout, top = _read_cell(gds, cell)
+    top.flatten(-1, True)
+    dbu = layout.dbu
+
+    def index(name):
+        return layout.layer(*layers.gds(name))
+
+    markers = db.Region(top.shapes(index("IND.drawing"))).merged()
+    pins = [polygon.bbox() for polygon in
+            db.Region(top.shapes(index("IND.pin"))).each()]
+    pin_texts = _texts(top, index("IND.text"))
+    taken = {text.lower() for name in CUT_TEXTS + tuple(
+        f"{metal}.text" for metal in ("Metal1", "Metal2", "Metal3",
+                                      "Metal4", "Metal5"))
+        for text, _ in _texts(top, index(name))}
+    by_centre = {(round(item.centre[0] / dbu), round(item.centre[1] / dbu)):
+                 item for item in measured.values()}
+
+    # lead ends, found before anything is cut
+    spirals, labels = [], []
+    for polygon in markers.each():
+        box = polygon.bbox()
+        item = by_centre.get((box.center().x, box.center().y))
+        if item is None:
+            raise ExtractionError(f"{cell}: IND marker at {box.center()} "
+                                  "was not measured by the spiral check")
+        ends = []
+        for terminal in ("LA", "LB"):
+            points = [at for text, at in pin_texts
+                      if text.upper() == terminal and polygon.inside(at)]
+            boxes = [pin for pin in pins
+                     if len(points) == 1 and pin.contains(points[0])]
+            if len(boxes) != 1:
+                raise ExtractionError(f"{cell}: lead end {terminal} of spiral "
+                                      f"{item.label} cannot be found (no "
+                                      "single IND pin with its text)")
+            at, pin_box = _lead_end(cell, item.label, terminal, boxes[0],
+                                    box, dbu)
+            probe = db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1))
+            found = [metal for metal in LEAD_METALS
+                     if (db.Region(top.shapes(index(f"{metal}.drawing")))
+                         - markers).interacting(probe).count()]
+            if len(found) != 1:
+                raise ExtractionError(
+                    f"{cell}: lead end {terminal} of spiral {item.label} "
+                    f"cannot be found: {len(found)} metals at "
+                    f"({at.x * dbu:.3f}, {at.y * dbu:.3f}) outside the marker")
+            node = f"lead_{item.label}_{terminal}".lower()
+            if node in taken:
+                raise ExtractionError(f"{cell}: label {node} is already used")
+            ends.append(node)
+            labels.append((found[0], node, at, pin_box))
+        spirals.append(CutSpiral(item.label, Spiral(
+            w=item.w, s=item.s, d=item.d, turns=item.turns), tuple(ends)))
+
+    # the marked metal and texts go, the lead labels come
+    for name in CUT_LAYERS:
+        shapes = top.shapes(index(name))
+        region = db.Region(shapes) - markers
+        shapes.clear()
+        shapes.insert(region)
+    for name in CUT_TEXTS:
+        shapes = top.shapes(index(name))
+        inside = [shape for shape in shapes.each() if shape.is_text()
+                  and markers.interacting(db.Region(db.Box(
+                      shape.text.trans.disp, shape.text.trans.disp))).count()]
+        for shape in inside:
+            shapes.erase(shape)
+    for name in MARKER_LAYERS:
+        top.shapes(index(name)).clear()
+    for metal, node, at, pin_box in labels:
+        top.shapes(index(f"{metal}.pin")).insert(pin_box)
+        top.shapes(index(f"{metal}.text")).insert(db.Text(node, db.Trans(at)))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    return spirals
+
+
+def _connections(lines: list[str]) -> dict[str, int]:
+    """Resistors and devices on each node; capacitors join no node."""
+    count: dict[str, int] = {}
+    for line in lines:
+        words = line.split()
+        if words[0][0].upper() not in "RX":
             continue
-        nets = [names(net) for net in device.nets]
-        suffix = device.name.lstrip("MRL$")
-        if kind.startswith("sg13_lv_") or kind.startswith("sg13_hv_"):
-            params = " ".join(f"{key}={device.params[key]}"
-                              for key in MOS_KEEP if key in device.params)
-            lines.append(f"XM{suffix} {' '.join(nets)} {kind} {params} "
-                         "pre_layout=0")
-        elif kind in ("rppd", "rsil", "rhigh"):
-            params = " ".join(f"{key}={device.params[key]}"
-                              for key in RESISTOR_KEEP
-                              if key in device.params)
-            lines.append(f"XR{suffix} {' '.join(nets)} {kind} {params}")
-        elif kind == "inductor":
-            missing = [key for key in SPIRAL_KEEP if key not in device.params]
-            if missing or len(nets) != 3:
-                raise ExtractionError(f"spiral {device.name} lacks "
-                                      f"{missing or 'its three terminals'}")
-            params = " ".join(f"{key}={device.params[key]}"
-                              for key in SPIRAL_KEEP)
-            lines.append(f"XL{suffix} {' '.join(nets)} inductor2 {params} "
-                         "postsim=1")
-            for terminal in nets[:2]:
-                lines += spiral_branch(f"L{suffix}", terminal, nets[2],
-                                       device.params)
-        else:
-            raise ExtractionError(f"device {device.name} of kind "
-                                  f"{device.kind} has no mapping")
+        for word in words[1:]:
+            if "=" not in word:
+                count[word] = count.get(word, 0) + 1
+    return count
 
-    wiring = 0.0
-    for index, (first, second, value) in enumerate(capacitances, 1):
-        a, b = names(first), names(second)
-        if a == b or value <= 0:
-            continue
-        wiring += value
-        lines.append(f"CW{index} {a} {b} {_format(value)}")
 
-    lines += junction_lines(junctions, names.substrate)
-
-    used = {word for line in lines for word in line.split()[1:]}
-    missing = [port for port in ports if port not in used]
-    if missing:
-        raise ExtractionError(f"{cell}: ports {missing} reach no device or "
-                              "capacitance")
-    return "\n".join([
-        header,
-        f"* wiring capacitance {wiring * 1e15:.2f} fF from kpex 2.5D",
-        f".subckt {cell} {' '.join(ports)}",
-        *lines,
-        f".ends {cell}", ""])
+def check_joined(cell: str, lines: list[str],
+                 spirals: list[CutSpiral]) -> None:
+    """Each spiral model sits between its two lead ends, and each lead end
+    is joined by a resistor or a device besides the model."""
+    connections = _connections(lines)
+    for spiral in spirals:
+        models = [line for line in lines
+                  if line.split()[0].upper() == spiral.label.upper()]
+        if len(models) != 1 or models[0].split()[1:3] != list(spiral.ends):
+            raise ExtractionError(f"{cell}: spiral {spiral.label} is not "
+                                  "joined between its lead ends")
+        for terminal, node in zip(("LA", "LB"), spiral.ends):
+            if connections.get(node, 0) < 2:
+                raise ExtractionError(
+                    f"{cell}: lead end {terminal} of spiral {spiral.label} "
+                    f"({node}) reaches no wiring in the extraction")
 
 
 # ----------------------------------------------------------------------------
-# RC netlist of a cell without spirals
+# RC netlist
 # ----------------------------------------------------------------------------
 
 def rc_netlist(path: Path, cell: str, ports: list[str],
                junctions: list[tuple[str, str, float, float]],
-               substrate: str, header: str) -> str:
+               substrate: str, header: str,
+               spirals: list[CutSpiral] = (),
+               spiral_branch=None) -> str:
     """kpex's own RC netlist with the schematic's port order, the kit
-    models' extracted-layout switch and the well junctions added."""
+    models' extracted-layout switch, the spiral models joined at their
+    lead ends with their substrate branches, and the well junctions."""
     if not path.is_file():
-        raise ExtractionError(f"RC netlist missing: {path}")
-    lines = _logical_lines(path.read_text())
+        raise ExtractionError(f"{cell}: RC netlist missing: {path}")
+    try:
+        lines = _logical_lines(path.read_text())
+    except ExtractionError as error:
+        raise ExtractionError(f"{cell}: {path}: {error}") from error
     body, found, closed = [], None, False
     for line in lines:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             if found is not None or len(words) < 2 or words[1] != cell:
-                raise ExtractionError(f"{path}: unexpected {line}")
+                raise ExtractionError(f"{cell}: {path}: unexpected {line}")
             found = words[2:]
         elif head == ".ends":
             closed = True
         elif found is None or closed:
-            raise ExtractionError(f"{path}: line outside {cell}: {line}")
+            raise ExtractionError(f"{cell}: {path}: line outside the "
+                                  f"subcircuit: {line}")
         elif head[0] in "rc" and len(words) == 4:
-            spice_number(words[3])
+            try:
+                units.spice_number(words[3])
+            except ValueError as error:
+                raise ExtractionError(f"{cell}: {path}: unparsed value in "
+                                      f"{line}") from error
             body.append(line)
         elif head[0] == "x" and len(words) > 2:
             kind = [word for word in words[1:] if "=" not in word][-1]
             if kind.startswith("sg13_lv_") or kind.startswith("sg13_hv_"):
                 line += " pre_layout=0"
-            elif kind not in ("rppd", "rsil", "rhigh"):
-                raise ExtractionError(f"{path}: device {kind} has no mapping")
+            elif kind not in KIT_RESISTORS:
+                raise ExtractionError(f"{cell}: {path}: device {kind} has "
+                                      "no mapping")
             body.append(line)
         else:
-            raise ExtractionError(f"{path}: unparsed line: {line}")
+            raise ExtractionError(f"{cell}: {path}: unparsed line: {line}")
     if found is None or not closed:
-        raise ExtractionError(f"{path}: no complete subcircuit {cell}")
+        raise ExtractionError(f"{cell}: {path}: no complete subcircuit")
     missing = sorted(set(ports) - set(found))
     if missing:
-        raise ExtractionError(f"{path}: ports {missing} not extracted")
+        raise ExtractionError(f"{cell}: {path}: ports {missing} not "
+                              "extracted")
     resistors = sum(1 for line in body if line[0] in "Rr")
+
+    notes = [f"* {resistors} wiring resistors from kpex 2.5D RC"]
+    for spiral in spirals:
+        body.append(spiral.instance(substrate))
+        name = spiral.label[1:] if spiral.label[0] in "Xx" else spiral.label
+        for node in spiral.ends:
+            body += spiral_branch(name, node, substrate, spiral.spiral)
+    if spirals:
+        check_joined(cell, body, list(spirals))
+        notes.append(f"* spirals {' '.join(s.label for s in spirals)} "
+                     "joined at their lead ends, postsim=1")
     body += junction_lines(junctions, substrate)
     return "\n".join([
-        header,
-        f"* {resistors} wiring resistors from kpex 2.5D RC",
+        header, *notes,
         f".subckt {cell} {' '.join(ports)}",
         *body,
         f".ends {cell}", ""])

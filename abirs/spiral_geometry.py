@@ -16,7 +16,7 @@ from abirs.layout import rules
 
 TAN = math.sqrt(2.0) - 1.0      # tan(22.5 deg), half flat over apothem
 CLEAR_ZONE = 10.0               # um, IND marker margin beyond w
-LEAD_STUB = 5.0                 # um, lead length outside the IND marker
+LEAD_STUB = 5.0                 # um, bare TopMetal1 lead outside the marker
 CROSSOVER_MARGIN = 0.01         # um, added to s at the crossover gaps
 
 TOP = "TopMetal2"
@@ -113,7 +113,9 @@ def marker_half(spiral: Spiral) -> float:
 
 
 def lead_end_y(spiral: Spiral) -> float:
-    return -(marker_half(spiral) + LEAD_STUB)
+    """Centre of the TopVia2 landing that ends each lead outside the
+    marker, LEAD_STUB of bare TopMetal1 beyond the marker edge."""
+    return -(marker_half(spiral) + LEAD_STUB + spiral.w / 2)
 
 
 def via_spacing() -> tuple[float, float]:
@@ -132,11 +134,6 @@ def vias_per_side(w: float) -> int:
         return 0
     # the guard keeps an exact fit a fit, as in the SPICE model's floor()
     return int(math.floor(room / pitch + 1e-9)) + 1
-
-
-def landing_count(spiral: Spiral) -> int:
-    """TopVia2 landings: two per crossover and one per lead, 2 n."""
-    return 2 * spiral.turns
 
 
 # ----------------------------------------------------------------------------
@@ -175,12 +172,13 @@ def underpass_area(spiral: Spiral) -> float:
 
 
 def lead_length(spiral: Spiral) -> float:
-    """Length of one lead, from its landing centre to its end, in um.
+    """Length of one lead between its two landing centres, in um.
 
-        l_lead = 1.5 w + 10 + 5
+        l_lead = 1.5 w + 10 + 5 + w / 2
 
-    The lead runs from the outer bottom flat through the clear zone of the
-    IND marker (w + 10) and ends 5 um outside the marker.
+    The lead runs on TopMetal1 from the outer bottom flat through the clear
+    zone of the IND marker (w + 10), 5 um beyond the marker edge, and rises
+    to TopMetal2 on a w by w landing there.
     """
     return -lead_end_y(spiral) - apothem(spiral, 0)
 

@@ -140,13 +140,26 @@ Both cases held for the plan. They are listed in the following table.
        missing via cut in the RF path would leave the simulated loss
        unchanged.
      - high
-     - Cells without spirals are extracted with kpex's RC network, which
-       splits each net at the device terminals. kpex cannot build an RC
-       network through the deck's inductor, so cells with spirals still
-       carry capacitance only.
+     - Every cell is extracted with kpex's RC network, which splits each
+       net at the device terminals. kpex 0.6.12 in RC mode refuses the IND
+       pin layer, so a cell with spirals is extracted from a copy without
+       the marked spirals, with a label on each lead just outside its
+       marker, and each spiral model (postsim=1, with its substrate
+       branch) is joined between its two labelled lead ends. The model
+       holds everything inside the marker and the extraction everything
+       outside it, so the winding is counted once.
      - ``tests/test_build.py``: removing all but one drain TopVia1 cut of the
        switch cell raises its on resistance from 13.38 to 15.62 Ohm.
-     - partly closed (the whole switch with spirals is open)
+       ``tests/test_spiral_extraction.py`` on spiral_test, spiral_ac at
+       33 GHz: one of four TopVia2 cuts left in lead LA raises Re(Z) by
+       0.914 Ohm (hand figure 0.825 Ohm); lead LA drawn twice as long
+       raises it by 0.0180 Ohm (hand figure 0.0180 Ohm, wiring capacitors
+       left out); the extraction reads 26.451 Ohm against 26.453 Ohm for
+       the model with the hand-calculated leads; a lost lead end, a
+       missing or garbled kpex netlist and a spiral off its lead ends each
+       end the build with a message naming the cell.
+     - closed (the whole switch takes the same route when it is laid
+       out)
 
 3 Findings of the review of the central cells
 =============================================
@@ -155,11 +168,12 @@ The review of the central cells built a fresh clone with an empty HOME,
 checked the spiral model against an independent calculation on the drawn
 layout, and ran eight mutations of the product code. Its findings on the
 configuration, the spiral model and the build are listed in the following
-table, numbered as in the review. Its findings on the plan (C5 to C9 and
-C11: the off capacitance, the tuning of rfin, the cell wiring in the
-sizing, the operating-point bench, the CI budget and the wiring resistance
-of cells with spirals) are carried by the plan and close with the whole
-switch, its extraction, its benches and its sizing.
+table, numbered as in the review. Its findings on the plan (C5 to C9: the off
+capacitance, the tuning of rfin, the cell wiring in the sizing, the
+operating-point bench and the CI budget) are carried by the plan and close
+with the whole switch, its benches and its sizing. C11, the wiring
+resistance of cells with spirals, is case 2 of section 2 and is closed
+there.
 
 .. list-table::
    :header-rows: 1

@@ -356,18 +356,27 @@ w, s, d (um), n           Ls      Rs     Cs,u    Cs,sw    Cp     Rp       Q     
 The first model took the published Wheeler coefficients and the current in
 one skin depth under one face of the track, with no temperature
 dependence. The figures of spiral_test at 33 GHz before and after the
-repair are given in the following table. Both come from the stretch rows of
-``signoff run signoff/spdt_ka.toml`` on its extraction at tt, the first in
-the run of the landing that added the central cells and the second in the
-run of the landing that repaired the model. L is Im(Z)/omega with LB
-grounded, so it includes the rise towards self-resonance.
+repair, and after its leads gained their TopMetal2 landings and their
+resistance in the extraction (section 2.3), are given in the following
+table. All come from the stretch rows of ``signoff run
+signoff/spdt_ka.toml`` on its extraction at tt: the first in the run of the
+landing that added the central cells, the second in the run of the landing
+that repaired the model, and the third in the run of the landing that
+extracted the wiring resistance of cells with spirals. L is Im(Z)/omega
+with LB grounded, so it includes the rise towards self-resonance.
 
-=========== ================ ================ ================
-Model       L at 27 C (pH)   Q at 27 C        Q at -40 / 125 C
-=========== ================ ================ ================
-first       2153             9.46             9.46 / 9.46
-repaired    1866             13.07            14.36 / 11.75
-=========== ================ ================ ================
+=============== ================ ================ ================
+Model           L at 27 C (pH)   Q at 27 C        Q at -40 / 125 C
+=============== ================ ================ ================
+first           2153             9.46             9.46 / 9.46
+repaired        1866             13.07            14.36 / 11.75
+leads extracted 2046             11.57            12.68 / 10.44
+=============== ================ ================ ================
+
+The last row has the same model. The lead landings add about 1.9 fF of
+wiring capacitance, which moves the self-resonance down and raises L and
+Re(Z) at 33 GHz, and each lead adds 0.30 Ohm, most of it in its four
+TopVia2 cuts.
 
 The tank of the 56 um switch cell (Coff = 23.58 fF from cell_ac at tt and
 27 C) needs Ls = 0.986 nH for 33 GHz. A three-turn spiral of w 5 um and
@@ -446,15 +455,56 @@ well junction capacitors and puts the ports in the schematic's order.
 from a copy of the switch cell, and the on resistance at 33 GHz must rise by
 more than 1 Ohm (it rose from 13.38 to 15.62 Ohm in that test).
 
-kpex cannot take the deck's inductor into its RC network, because it has no
-layer for the IND pins, and it stops before its own netlist because it has
-no mapping for the inductor class. A cell with spirals is therefore
-extracted in capacitance mode. The deck's device netlist and the 2.5D
-capacitance table, which kpex writes before it stops, are joined by
-``abirs.extract``. Each spiral becomes an inductor2 instance with the drawn
-w, s, d and nr_r and postsim = 1, with the substrate network of section 1.7
-at each terminal. The substrate node of kpex (VSUBS) becomes the cell's
-substrate net. Such a cell carries no wiring resistance.
+kpex cannot take the deck's inductor into its RC network, because its RC
+mode has no layer for the IND pins (27/2). A cell with spirals is therefore
+extracted from a copy that ``abirs.extract`` writes, in which each IND
+marker is removed with the TopMetal1, TopMetal2 and TopVia2 inside it, as the
+kit deck removes that metal from the wiring. Each lead carries a label of its
+own (lead_xl1_la and lead_xl1_lb for the spiral XL1) 0.1 um beyond the
+marker edge, on the metal that crosses the edge under the spiral's IND pin.
+kpex then extracts the leads, straps and via arrays outside the markers, and
+each spiral becomes an inductor2 instance between its two labelled nodes,
+with w, s, d and nr_r as the spiral check measures them, postsim = 1 and the
+substrate network of section 1.7 at each terminal. The model holds the
+winding, the underpasses, their TopVia2 arrays and the leads inside the
+marker, and the extraction holds everything outside it, so no part is
+counted twice.
+
+Each lead of the spiral leaves the marker on TopMetal1 and rises, 5 um
+beyond the marker edge, to a w by w TopMetal2 landing through a TopVia2
+array, where the straps and ports join it. The extraction fails with a
+message naming the cell when a lead end cannot be found (no single IND pin
+with its text, or no single top metal at the label point), when kpex writes
+no netlist or one that cannot be read, and when a spiral model is not joined
+between its lead ends or a lead end reaches no resistor or device besides the
+model.
+
+``tests/test_spiral_extraction.py`` holds the route against hand figures on
+spiral_test with the spiral_ac bench. Its resistance Re(Z) at 33 GHz, as the
+tests printed it in the pytest run of the landing that extracted the wiring
+resistance of cells with spirals, is listed in the following table. kpex's square counting puts no resistance
+between two points of one rectangle that is no longer than it is wide, so
+the landing itself adds nothing.
+
+================================= =============== ============== ============
+Case                              Re(Z) (Ohm)     Rise (Ohm)     Hand (Ohm)
+================================= =============== ============== ============
+as built                          36.654
+one of 4 TopVia2 cuts in lead LA  37.568          0.914          0.825
+as built, no wiring capacitors    26.451
+lead LA twice as long, no wiring  26.469          0.0180         0.0180
+capacitors
+model with hand-calculated leads  26.453                         0.302 a lead
+================================= =============== ============== ============
+
+The longer lead also adds about 0.3 fF to the substrate, which alone moves
+Re(Z) by about 2 Ohm near the spiral's resonance, so that case and the
+reference are simulated without the wiring capacitors. The hand figure of a
+lead is the TopMetal1 sheet resistance of 18 mOhm times the squares from the
+label to the landing centre, plus 1.1 Ohm per TopVia2 cut over the cut
+count. Wiring resistance is extracted at DC; at 33 GHz the skin effect
+raises it about 2.4 times on a 5 um TopMetal2 track, which the figures of
+the extraction leave out.
 
 The kit's LVS deck removes the metal inside the IND marker from the
 wiring, so kpex counts none of the spiral's own capacitance. The spiral's

@@ -154,6 +154,6 @@ def test_each_klayout_run_has_its_own_temporary_folder(tmp_path,
             kit_pcells.draw([], tmp_path / f"draw{index}" / "out.gds")
         with pytest.raises(FileNotFoundError):
             extract.run_kpex(tmp_path / "cell.gds", "cell", tmp_path / "x",
-                             tmp_path / f"kpex{index}", "CC")
+                             tmp_path / f"kpex{index}")
     assert len(set(seen)) == 4
     assert all(Path(folder).is_relative_to(tmp_path) for folder in seen)

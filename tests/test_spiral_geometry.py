@@ -17,7 +17,7 @@ from abirs.spiral_geometry import (LEAD_STUB, TOP, UNDER, GeometryError,
                                    Spiral, centerline, conductor_length,
                                    least_inner_diameter, lead_length,
                                    marker_half, runs, underpass_area,
-                                   validate)
+                                   validate, vias_per_side)
 
 GEOMETRIES = [Spiral(5, 2.1, 60, 3), Spiral(4, 2.1, 50, 2),
               Spiral(8, 3, 90, 2), Spiral(3, 2.1, 40, 4),
@@ -157,13 +157,20 @@ def test_leads_leave_the_marker(spiral):
         (left, bottom, right, top))
     half = marker_half(spiral)
     leads = region(cell, "TopMetal1.drawing")
+    landings = region(cell, "TopMetal2.drawing")
+    cuts = region(cell, "TopVia2.drawing")
     for name, (x, y) in lead_ends(spiral).items():
-        assert y == pytest.approx(-half - LEAD_STUB, abs=0.005)
-        assert leads.interacting(db.Region(
-            db.Box(round(x * 1000) - 1, round(y * 1000),
-                   round(x * 1000) + 1, round(y * 1000) + 1))).count() == 1
+        assert y == pytest.approx(-half - LEAD_STUB - spiral.w / 2,
+                                  abs=0.005)
+        end = db.Region(db.Box(round(x * 1000) - 1, round(y * 1000) - 1,
+                               round(x * 1000) + 1, round(y * 1000) + 1))
+        assert leads.interacting(end).count() == 1
+        (landing,) = landings.interacting(end).each()
+        assert landing.bbox().top <= round(-(half + LEAD_STUB) * 1000)
+        assert cuts.inside(db.Region(landing)).count() \
+            == vias_per_side(spiral.w) ** 2
     assert region(cell, "TopMetal2.drawing").merged().count() \
-        == spiral.turns
+        == spiral.turns + 2
 
 
 # ----------------------------------------------------------------------------

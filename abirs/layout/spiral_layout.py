@@ -110,11 +110,14 @@ def _marker_half_steps(spiral: Spiral) -> int:
 
 
 def _lead_end_steps(spiral: Spiral) -> int:
-    return -_marker_half_steps(spiral) - round(geometry.LEAD_STUB / _grid())
+    """Centre of the outer lead landing, in grid steps below the origin."""
+    grid = _grid()
+    return -_marker_half_steps(spiral) - round(geometry.LEAD_STUB / grid) \
+        - math.ceil(spiral.w / 2 / grid - EPSILON)
 
 
 def lead_ends(spiral: Spiral) -> dict[str, tuple[float, float]]:
-    """Centre of the TopMetal1 lead ends, outside the IND marker, in um."""
+    """Centre of the TopMetal2 landings that end the leads, in um."""
     grid = _grid()
     x = geometry.lead_offset(spiral)
     y = round(_lead_end_steps(spiral) * grid, 6)
@@ -125,7 +128,8 @@ def bounding_box(spiral: Spiral) -> tuple[float, float, float, float]:
     """Cell extent (left, bottom, right, top) in um, origin at the centre."""
     grid = _grid()
     half = _marker_half_steps(spiral) * grid
-    bottom = round(_lead_end_steps(spiral) * grid, 6)
+    landing = math.ceil(spiral.w / 2 / grid - EPSILON)
+    bottom = round((_lead_end_steps(spiral) - landing) * grid, 6)
     return (-round(half, 6), bottom, round(half, 6), round(half, 6))
 
 
@@ -159,14 +163,21 @@ def draw_spiral(layout: db.Layout, name: str, spiral: Spiral,
     # shapes first, so that nothing is drawn when one fails
     w = spiral.w
     runs = geometry.runs(spiral)
-    tracks = []
-    for index, run in enumerate(runs):
-        start = 0.0 if index == 0 else w / 2
-        end = 0.0 if index == len(runs) - 1 else w / 2
-        tracks.append((run.layer, _outline(run.points, w, start, end)))
+    tracks = [(run.layer, _outline(run.points, w, w / 2, w / 2))
+              for run in runs]
     vias = []
     for run in runs[:-1]:
         vias += _via_boxes(run.points[-1], w)
+
+    # each lead rises to a TopMetal2 landing outside the marker
+    ends = (runs[0].points[0], runs[-1].points[-1])
+    landings = []
+    for x, y in ends:
+        vias += _via_boxes((x, y), w)
+        landings.append((math.floor((x - w / 2) / grid + EPSILON),
+                         math.floor((y - w / 2) / grid + EPSILON),
+                         math.ceil((x + w / 2) / grid - EPSILON),
+                         math.ceil((y + w / 2) / grid - EPSILON)))
 
     keys = ("TopMetal2.drawing", "TopMetal1.drawing", "TopVia2.drawing",
             "IND.drawing", "IND.pin", "IND.text", "TEXT.drawing")
@@ -189,6 +200,9 @@ def draw_spiral(layout: db.Layout, name: str, spiral: Spiral,
     for layer, corners in tracks:
         points = [db.Point(x * scale, y * scale) for x, y in corners]
         cell.shapes(metal[layer]).insert(db.Polygon(points))
+    for x0, y0, x1, y1 in landings:
+        cell.shapes(metal[geometry.TOP]).insert(
+            db.Box(x0 * scale, y0 * scale, x1 * scale, y1 * scale))
     for x0, y0, x1, y1 in vias:
         cell.shapes(via_layer).insert(
             db.Box(x0 * scale, y0 * scale, x1 * scale, y1 * scale))
