@@ -21,7 +21,6 @@ OUTPUTS = ("netlist", "gds", "pex")
 SUBSTRATE_NETS = {"spiral_test": "sub", "switch_cell": "vss"}
 PORTS = {"spiral_test": list(netlist.SPIRAL_PORTS),
          "switch_cell": list(netlist.SWITCH_PORTS)}
-INNER_NETS = {"gate", "body", "well"}
 TAP_SIZE = 2.0
 
 

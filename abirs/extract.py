@@ -268,6 +268,8 @@ def cut_spirals(gds: Path, cell: str, output: Path) -> list[CutSpiral]:
         for text, _ in _texts(top, index(name))}
     by_centre = {(round(item.centre[0] / dbu), round(item.centre[1] / dbu)):
                  item for item in measured.values()}
+    outside = {metal: db.Region(top.shapes(index(f"{metal}.drawing")))
+               - markers for metal in LEAD_METALS}
 
     # lead ends, found before anything is cut
     spirals, labels = [], []
@@ -291,8 +293,7 @@ def cut_spirals(gds: Path, cell: str, output: Path) -> list[CutSpiral]:
                                     box, dbu)
             probe = db.Region(db.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1))
             found = [metal for metal in LEAD_METALS
-                     if (db.Region(top.shapes(index(f"{metal}.drawing")))
-                         - markers).interacting(probe).count()]
+                     if outside[metal].interacting(probe).count()]
             if len(found) != 1:
                 raise ExtractionError(
                     f"{cell}: lead end {terminal} of spiral {item.label} "
