@@ -22,7 +22,7 @@ ifneq ($(SYSTEM_CERTS),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all env build test signoff cap-report clean
+.PHONY: all env build test signoff cap-report layout-png clean
 
 all: build signoff
 
@@ -47,8 +47,13 @@ $(KPEX_VENV)/.done: $(VENV)/.done
 # Build and checks
 # ----------------------------------------------------------------------------
 
+DESIGNS := designs/ka_cells.toml designs/spdt_ka.toml
+
 build: env
-	$(PY) -m abirs build designs/ka_cells.toml
+	@for design in $(DESIGNS); do \
+	    echo "== abirs build $$design"; \
+	    $(PY) -m abirs build $$design || exit 1; \
+	done
 
 test: $(VENV)/.done
 	$(PY) -m pytest -q
@@ -68,6 +73,14 @@ signoff: env
 cap-report: build
 	$(PY) -m abirs.capreport designs/ka_cells.toml spiral_test switch_cell \
 	    --output doc/extraction_ka_cells.rst
+	$(PY) -m abirs.capreport designs/spdt_ka.toml spdt_ka --cut spdt_ka \
+	    --output doc/extraction_spdt_ka.rst
+
+# klayout's PCell and macro code writes into the temporary folder
+layout-png: build
+	mkdir -p build/png/tmp
+	TMPDIR=$(CURDIR)/build/png/tmp klayout -zz -rd gds=build/gds/spdt_ka.gds \
+	    -rd png=doc/spdt_ka_layout.png -r doc/layout_png.py
 
 clean:
 	rm -rf build

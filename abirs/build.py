@@ -9,18 +9,21 @@ from pathlib import Path
 import klayout.db as db
 
 from abirs import design as design_file
-from abirs import extract, junctions, netlist, spiral_model
+from abirs import extract, junctions, limits, netlist, spiral_model, straps
 from abirs.checks import spiral_check
 from abirs.layout import kit_pcells
+from abirs.layout import spdt as spdt_layout
 from abirs.layout import spiral_layout
 from abirs.layout import switch as switch_layout
 from abirs.layout.primitives import pin, substrate_tap, label
 from abirs.spiral_geometry import Spiral
 
-OUTPUTS = ("netlist", "gds", "pex")
-SUBSTRATE_NETS = {"spiral_test": "sub", "switch_cell": "vss"}
+OUTPUTS = ("netlist", "gds", "pex", "straps")
+SUBSTRATE_NETS = {"spiral_test": "sub", "switch_cell": "vss",
+                  "spdt_ka": "vss"}
 PORTS = {"spiral_test": list(netlist.SPIRAL_PORTS),
-         "switch_cell": list(netlist.SWITCH_PORTS)}
+         "switch_cell": list(netlist.SWITCH_PORTS),
+         "spdt_ka": list(netlist.SPDT_PORTS)}
 TAP_SIZE = 2.0
 
 
@@ -65,6 +68,29 @@ def switch_cell_layout(cell: switch_layout.SwitchCell, path: Path,
     top.flatten(-1, True)
     layout.cleanup()
     layout.write(str(path))
+
+
+def spdt_layout_file(switch, plan: spdt_layout.Floorplan, path: Path,
+                     scratch: Path) -> list[straps.Strap]:
+    """Whole switch, flattened; returns its RF straps."""
+    pcell_gds = kit_pcells.draw(spdt_layout.pcell_requests(switch),
+                                scratch / "spdt_pcells.gds")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    pcells = kit_pcells.load(layout, pcell_gds)
+    top, routed = spdt_layout.draw(layout, switch, pcells, plan)
+    top.flatten(-1, True)
+    layout.cleanup()
+    layout.write(str(path))
+    return routed
+
+
+def check_spirals(name: str, gds: Path, schematic: Path) -> str:
+    failures = spiral_check.check_netlist(gds, schematic)
+    if failures:
+        raise BuildError(f"{name}: spiral check failed:\n  "
+                         + "\n  ".join(failures))
+    return f"{name}: spiral check passed"
 
 
 # ----------------------------------------------------------------------------
@@ -124,11 +150,22 @@ def build(design_path: Path, root: Path = Path(".")) -> list[str]:
             if name == "spiral_test":
                 schematic.write_text(netlist.spiral_test(item))
                 spiral_test_layout(item, gds)
-                failures = spiral_check.check_netlist(gds, schematic)
-                if failures:
-                    raise BuildError(f"{name}: spiral check failed:\n  "
-                                     + "\n  ".join(failures))
-                report.append(f"{name}: spiral check passed")
+                report.append(check_spirals(name, gds, schematic))
+            elif name == "spdt_ka":
+                try:
+                    plan = spdt_layout.floorplan(item, limits.area_limit())
+                except (spdt_layout.FloorplanError,
+                        limits.LimitError) as error:
+                    raise BuildError(f"{name}: {error}") from error
+                x1, y1, x2, y2 = plan.box
+                report.append(f"{name}: floorplan {x2 - x1:.1f} by "
+                              f"{y2 - y1:.1f} um, {plan.area:.0f} um2")
+                schematic.write_text(netlist.spdt_ka(item))
+                routed = spdt_layout_file(item, plan, gds, scratch)
+                report.append(check_spirals(name, gds, schematic))
+                report += straps.report(routed)
+                straps.write_csv(staging / "straps" / f"{name}.csv", routed,
+                                 f"abirs build {design_path}")
             else:
                 schematic.write_text(netlist.switch_cell(item))
                 (staging / "netlist" / f"{name}_isolbox.spice").write_text(

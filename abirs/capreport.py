@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import textwrap
@@ -31,6 +32,7 @@ quit -noprompt
 
 
 RULE = "=========== ======= ======= ======== ======= ======= ======= ======="
+SHORTED = re.compile(r'Ports "([^"]+)" and "([^"]+)" are electrically shorted')
 
 
 class ReportError(RuntimeError):
@@ -97,11 +99,23 @@ def magic_total(gds: Path, cell: str, folder: Path) -> float:
     return total
 
 
+def magic_shorts(log: Path) -> list[tuple[str, str]]:
+    """Port pairs that Magic reports as joined, each pair once."""
+    if not log.is_file():
+        raise ReportError(f"Magic log missing: {log}")
+    pairs = {tuple(sorted(match)) for match in SHORTED.findall(
+        log.read_text())}
+    return sorted(pairs)
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
-def table_rows(cells: list[str], build: Path, scratch: Path) -> list[tuple]:
+def table_rows(cells: list[str], build: Path, scratch: Path,
+               cut: list[str] = ()) -> list[tuple]:
+    """One row for each cell; a cell named in cut gets a second row that
+    holds its wiring against Magic on the copy without spirals."""
     rows = []
     for cell in cells:
         own = own_groups(build / "pex" / f"{cell}.spice")
@@ -109,7 +123,15 @@ def table_rows(cells: list[str], build: Path, scratch: Path) -> list[tuple]:
                             scratch / cell)
         total = sum(own.values())
         rows.append((cell, own["wiring"], own["spiral"], own["junction"],
-                     total, magic, total / magic))
+                     total, magic, total / magic,
+                     magic_shorts(scratch / cell / "magic.log")))
+        if cell in cut:
+            copy = build / "kpex" / f"cut_{cell}" / f"{cell}.gds"
+            if not copy.is_file():
+                raise ReportError(f"copy without spirals missing: {copy}")
+            magic = magic_total(copy, cell, scratch / f"{cell}_cut")
+            rows.append((f"{cell} cut", own["wiring"], 0.0, 0.0,
+                         own["wiring"], magic, own["wiring"] / magic, []))
     return rows
 
 
@@ -141,7 +163,7 @@ def render(design: str, rows: list[tuple]) -> str:
         "            (fF)    (fF)    (fF)     (fF)    (fF)    Magic   Magic",
         RULE,
     ]
-    for cell, wiring, spiral_part, junction, total, magic, ratio in rows:
+    for cell, wiring, spiral_part, junction, total, magic, ratio, _ in rows:
         lines.append(f"{cell:<11} {femto(wiring):<7} {femto(spiral_part):<7} "
                      f"{femto(junction):<8} {femto(total):<7} "
                      f"{femto(magic):<7} {ratio:<7.2f} {wiring / magic:.2f}")
@@ -161,6 +183,23 @@ def render(design: str, rows: list[tuple]) -> str:
         "high where sidewalls dominate.",
         "",
     ]
+    if any(row[0].endswith(" cut") for row in rows):
+        lines += [
+            "A row marked cut compares kpex's wiring with Magic on the copy "
+            "that kpex reads, in which each spiral's marker and the metal "
+            "inside it are removed, so that no spiral joins two nets.",
+            ""]
+    for row in rows:
+        if row[-1]:
+            pairs = ", ".join(f"{first} and {second}"
+                              for first, second in row[-1])
+            lines += [
+                f"Magic reports the ports {pairs} of {row[0]} as shorted, "
+                "because it reads each spiral as a wire. The capacitance "
+                "between the nets that it joins is missing from its "
+                f"figure, so the ratio of {row[0]} is not a measure of "
+                "what the project's extraction leaves out.",
+                ""]
     wrapped = []
     for line in lines:
         wrapped += textwrap.wrap(line, 79) if len(line) > 79 and \
@@ -174,10 +213,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--cut", nargs="*", default=[])
     arguments = parser.parse_args(argv)
     try:
         rows = table_rows(arguments.cells, arguments.build,
-                          arguments.build / "capreport")
+                          arguments.build / "capreport", arguments.cut)
     except ReportError as error:
         print(f"capreport: error: {error}", file=sys.stderr)
         return 2

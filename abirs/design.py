@@ -4,6 +4,7 @@
 
 import math
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from abirs.layout.switch import SwitchCell
@@ -19,6 +20,27 @@ SPIRAL_KEYS = {"width": float, "spacing": float, "inner": float,
 SWITCH_KEYS = {"fingers": int, "finger_width": float, "length": float,
                "resistor_width": float, "rg_length": float,
                "rb_length": float, "rn_length": float}
+SHARED_KEYS = {"length": float, "resistor_width": float, "rg_length": float,
+               "rb_length": float, "rn_length": float}
+DEVICE_KEYS = {"fingers": int, "finger_width": float}
+LOAD_KEYS = {"width": float, "length": float}
+DEVICES = ("m1", "m2", "m3", "m4")
+SPIRALS = ("l1", "l2", "l3", "l4")
+
+
+@dataclass(frozen=True)
+class Load:
+    """The on-chip 50 Ohm termination, an rsil resistor (um)."""
+    width: float
+    length: float
+
+
+@dataclass(frozen=True)
+class Switch:
+    """The whole SPDT switch: four switch cells, four spirals, the load."""
+    devices: dict
+    spirals: dict
+    load: Load
 
 
 def _fields(table: dict, keys: dict, where: str) -> dict:
@@ -70,6 +92,35 @@ def switch_from(table: dict, where: str) -> SwitchCell:
     return cell
 
 
+def spdt_from(table: dict, where: str) -> Switch:
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: expected a table")
+    parts = set(DEVICES) | set(SPIRALS) | {"rl"}
+    unknown = sorted(set(table) - parts - set(SHARED_KEYS))
+    if unknown:
+        raise DesignError(f"{where}: unknown key {', '.join(unknown)}")
+    shared = _fields({key: table[key] for key in SHARED_KEYS if key in table},
+                     SHARED_KEYS, where)
+    devices = {}
+    for name in DEVICES:
+        if name not in table:
+            raise DesignError(f"{where}: missing table {name}")
+        values = _fields(table[name], DEVICE_KEYS, f"{where}.{name}")
+        devices[name.upper()] = switch_from(dict(shared, **values),
+                                            f"{where}.{name}")
+    spirals = {}
+    for name in SPIRALS:
+        if name not in table:
+            raise DesignError(f"{where}: missing table {name}")
+        spirals[name.upper()] = spiral_from(table[name], f"{where}.{name}")
+    if "rl" not in table:
+        raise DesignError(f"{where}: missing table rl")
+    values = _fields(table["rl"], LOAD_KEYS, f"{where}.rl")
+    if values["width"] < 0.5:
+        raise DesignError(f"{where}.rl.width: under the 0.5 um rsil minimum")
+    return Switch(devices=devices, spirals=spirals, load=Load(**values))
+
+
 def load(path: Path) -> dict:
     """Read a design file; every error names the file and the key."""
     path = Path(path)
@@ -80,7 +131,7 @@ def load(path: Path) -> dict:
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not a readable TOML file: {error}") \
             from error
-    known = {"spiral_test", "switch_cell"}
+    known = {"spiral_test", "switch_cell", "spdt_ka"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise DesignError(f"{path}: unknown section {', '.join(unknown)}")
@@ -93,4 +144,6 @@ def load(path: Path) -> dict:
     if "switch_cell" in data:
         design["switch_cell"] = switch_from(data["switch_cell"],
                                             f"{path.name}:switch_cell")
+    if "spdt_ka" in data:
+        design["spdt_ka"] = spdt_from(data["spdt_ka"], f"{path.name}:spdt_ka")
     return design

@@ -7,6 +7,22 @@ from abirs.spiral_geometry import Spiral
 
 SPIRAL_PORTS = ("la", "lb", "sub")
 SWITCH_PORTS = ("d", "s", "ctrl", "vdd", "vss")
+SPDT_PORTS = ("rfin", "ant", "ctrl", "ctrl_b", "vdd", "vss")
+
+# ----------------------------------------------------------------------------
+# Connections of the whole switch
+# ----------------------------------------------------------------------------
+# Device: drain, source, control. Spiral: LA, LB. The drain of each device
+# and LA of each spiral face the rfin axis in the layout.
+
+SPDT_DEVICES = {"M1": ("rfin", "ant", "ctrl"),
+                "M2": ("ant", "vss", "ctrl_b"),
+                "M3": ("rfin", "ld", "ctrl_b"),
+                "M4": ("ld", "vss", "ctrl")}
+SPDT_SPIRALS = {"L1": ("rfin", "ant"),
+                "L2": ("ant", "vss"),
+                "L3": ("rfin", "ld"),
+                "L4": ("ld", "vss")}
 
 
 def um(value: float) -> str:
@@ -30,14 +46,18 @@ def spiral_test(spiral: Spiral) -> str:
         ".ends spiral_test", ""])
 
 
-def switch_body(cell: SwitchCell) -> list[str]:
+def switch_body(cell: SwitchCell, index: str = "", drain: str = "d",
+                source: str = "s", control: str = "ctrl") -> list[str]:
+    """Device, RG, RB and RN; index numbers the devices and inner nets."""
     resistor = f"rppd w={um(cell.resistor_width)}"
+    device = f"XM{index or 1}"
+    gate, body, well = (f"{net}{index}" for net in ("gate", "body", "well"))
     return [
-        f"XM1 d gate s body sg13_lv_nmos w={um(cell.width)} "
-        f"l={um(cell.length)} ng={cell.fingers}",
-        f"XRG ctrl gate vss {resistor} l={um(cell.rg_length)}",
-        f"XRB body vss vss {resistor} l={um(cell.rb_length)}",
-        f"XRN vdd well vss {resistor} l={um(cell.rn_length)}",
+        f"{device} {drain} {gate} {source} {body} sg13_lv_nmos "
+        f"w={um(cell.width)} l={um(cell.length)} ng={cell.fingers}",
+        f"XRG{index} {control} {gate} vss {resistor} l={um(cell.rg_length)}",
+        f"XRB{index} {body} vss vss {resistor} l={um(cell.rb_length)}",
+        f"XRN{index} vdd {well} vss {resistor} l={um(cell.rn_length)}",
     ]
 
 
@@ -78,3 +98,19 @@ def switch_cell_junctions(cell: SwitchCell, body_well: float,
         f"CJW body well {body_well:.6g}",
         f"CJS well vss {well_sub:.6g}",
         ".ends switch_cell_junctions", ""])
+
+
+def spdt_ka(switch) -> str:
+    """Schematic of the whole switch for LVS and the benches."""
+    lines = ["* spdt_ka schematic, written by abirs build",
+             f".subckt spdt_ka {' '.join(SPDT_PORTS)}"]
+    for name, (drain, source, control) in SPDT_DEVICES.items():
+        lines += switch_body(switch.devices[name], name[1:], drain, source,
+                             control)
+    for name, (first, second) in SPDT_SPIRALS.items():
+        lines.append(spiral_line(name, (first, second, "vss"),
+                                 switch.spirals[name]))
+    load = switch.load
+    lines += [f"XRL ld vss vss rsil w={um(load.width)} l={um(load.length)}",
+              ".ends spdt_ka", ""]
+    return "\n".join(lines)

@@ -27,6 +27,8 @@ VDD = 1.2
     ("narrow_spiral.toml", "cannot be drawn"),
     ("text_value.toml", "expected a number"),
     ("unknown_key.toml", "unknown key gate_length"),
+    ("spdt_no_load.toml", "missing table rl"),
+    ("spdt_large_spirals.toml", "the spirals do not fit"),
 ])
 def test_bad_design_ends_cleanly(tmp_path, monkeypatch, capsys, design,
                                  words):

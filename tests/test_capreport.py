@@ -76,3 +76,17 @@ def test_layout_without_capacitance_fails(tmp_path):
     layout.write(str(gds))
     with pytest.raises(capreport.ReportError):
         capreport.magic_total(gds, "empty", tmp_path / "magic")
+
+
+def test_shorted_ports_read_once_each(tmp_path):
+    log = tmp_path / "magic.log"
+    log.write_text('Warning:  Ports "vss" and "ant" are electrically '
+                   'shorted.\nTotal of 2 warnings.\nWarning:  Ports "vss" '
+                   'and "ant" are electrically shorted.\nWarning:  Ports '
+                   '"rfin" and "vss" are electrically shorted.\n')
+    assert capreport.magic_shorts(log) == [("ant", "vss"), ("rfin", "vss")]
+
+
+def test_missing_magic_log_fails(tmp_path):
+    with pytest.raises(capreport.ReportError):
+        capreport.magic_shorts(tmp_path / "magic.log")

@@ -26,6 +26,7 @@ USED = (
     "TopMetal1.text", "TopVia2.drawing", "TopMetal2.drawing",
     "TopMetal2.pin", "TopMetal2.text",
     "IND.drawing", "IND.pin", "IND.text", "TEXT.drawing",
+    "Passiv.drawing", "dfpad.drawing",
 )
 
 

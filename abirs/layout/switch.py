@@ -203,9 +203,55 @@ def _device(top: db.Cell, nmos: db.Cell, cell: SwitchCell, dims: Plan):
 # Whole cell
 # ----------------------------------------------------------------------------
 
+# Net labels of the cell on its own. A block that places the cell passes
+# None for a terminal that it wires itself, and numbered inner names.
+NAMES = {"d": "d", "s": "s", "ctrl": "ctrl", "vdd": "vdd", "vss": "vss",
+         "gate": "gate", "body": "body", "well": "well"}
+
+
+def resistor_columns(cell: SwitchCell, dims: Plan) -> dict[str, dict]:
+    """Position and end pads of RG, RB and RN, left of the well."""
+    base = dims.well[1] + 1.0
+    columns = {}
+    for index, key in enumerate(("rg", "rb", "rn")):
+        x = dims.well[0] - RESISTOR_GAP - index * RESISTOR_PITCH \
+            - cell.resistor_width
+        length = getattr(cell, f"{key}_length")
+        columns[key] = {
+            "x": x, "base": base,
+            "centre": x + cell.resistor_width / 2,
+            "low": (x + 0.02, base - RESISTOR_HEAD[1],
+                    x + cell.resistor_width - 0.02, base - RESISTOR_HEAD[0]),
+            "high": (x + 0.02, base + length + RESISTOR_HEAD[0],
+                     x + cell.resistor_width - 0.02,
+                     base + length + RESISTOR_HEAD[1]),
+        }
+    return columns
+
+
+def terminals(cell: SwitchCell) -> dict[str, tuple]:
+    """Metal boxes of the outer terminals, in the cell's own um.
+
+    d and s are the TopMetal1 stacks; ctrl, vdd and vss are the Metal2
+    heads of RG, RN and the substrate tap above RB.
+    """
+    dims = plan(cell)
+    columns = resistor_columns(cell, dims)
+    boxes = {"d": dims.drain, "s": dims.source}
+    for key, net in (("rg", "ctrl"), ("rn", "vdd")):
+        pad = columns[key]["high"]
+        boxes[net] = (pad[0], pad[1], pad[2], pad[3] + 1.0)
+    pad = columns["rb"]["high"]
+    boxes["vss"] = (pad[0] - 0.5, pad[3] + 1.0, pad[2] + 0.5,
+                    pad[3] + 1.0 + SUBSTRATE_TAP)
+    return boxes
+
+
 def draw(layout: db.Layout, name: str, cell: SwitchCell,
-         pcells: dict[str, db.Cell], prefix: str) -> db.Cell:
+         pcells: dict[str, db.Cell], prefix: str,
+         names: dict | None = None) -> db.Cell:
     """Draw the switch cell from kit PCells already loaded into the layout."""
+    names = dict(NAMES, **(names or {}))
     top = layout.create_cell(name)
     dims = plan(cell)
     _device(top, pcells[f"{prefix}_nmos"], cell, dims)
@@ -226,23 +272,12 @@ def draw(layout: db.Layout, name: str, cell: SwitchCell,
              WELL_TAP, p_type=False)
 
     # resistor column left of the well: RG nearest, then RB, then RN
-    base = well[1] + 1.0
-    columns = {}
-    for index, key in enumerate(("rg", "rb", "rn")):
-        x = well[0] - RESISTOR_GAP - index * RESISTOR_PITCH \
-            - cell.resistor_width
+    columns = resistor_columns(cell, dims)
+    for key, column in columns.items():
         top.insert(db.CellInstArray(
             pcells[f"{prefix}_{key}"].cell_index(),
-            db.Trans(db.Point(round(x * 1000), round(base * 1000)))))
-        length = getattr(cell, f"{key}_length")
-        columns[key] = {
-            "centre": x + cell.resistor_width / 2,
-            "low": (x + 0.02, base - RESISTOR_HEAD[1],
-                    x + cell.resistor_width - 0.02, base - RESISTOR_HEAD[0]),
-            "high": (x + 0.02, base + length + RESISTOR_HEAD[0],
-                     x + cell.resistor_width - 0.02,
-                     base + length + RESISTOR_HEAD[1]),
-        }
+            db.Trans(db.Point(round(column["x"] * 1000),
+                              round(column["base"] * 1000)))))
 
     # exits: gate on Metal2, body and well on Metal3
     half = EXIT_WIDTH / 2
@@ -268,7 +303,9 @@ def draw(layout: db.Layout, name: str, cell: SwitchCell,
         pad = columns[key]["high"]
         box(top, "Metal2", pad[0], pad[1], pad[2], pad[3] + 1.0)
         via(top, "Metal1", "Metal2", *pad)
-        pin(top, "Metal2", net, pad[0], pad[3], pad[2], pad[3] + 1.0)
+        if names[net]:
+            pin(top, "Metal2", names[net], pad[0], pad[3], pad[2],
+                pad[3] + 1.0)
 
     # substrate tap above RB, which returns the body to vss
     pad = columns["rb"]["high"]
@@ -278,16 +315,18 @@ def draw(layout: db.Layout, name: str, cell: SwitchCell,
     box(top, "Metal1", pad[0], pad[1], pad[2], tap[1] + 0.1)
     box(top, "Metal2", *tap)
     via(top, "Metal1", "Metal2", *tap)
-    pin(top, "Metal2", "vss", *tap)
+    if names["vss"]:
+        pin(top, "Metal2", names["vss"], *tap)
 
     # RF terminals
-    pin(top, "TopMetal1", "d", *dims.drain)
-    pin(top, "TopMetal1", "s", *dims.source)
+    for net, stack in (("d", dims.drain), ("s", dims.source)):
+        if names[net]:
+            pin(top, "TopMetal1", names[net], *stack)
 
     # inner net names, kept for the benches' nodesets
-    label(top, "Metal1", "gate", gate_pad[0] + 0.2, dims.gate_y)
-    label(top, "Metal1", "body", body[0] + BODY_RING / 2, body_y)
-    label(top, "Metal1", "well", well_pad[0] + WELL_TAP / 2, well_y)
+    label(top, "Metal1", names["gate"], gate_pad[0] + 0.2, dims.gate_y)
+    label(top, "Metal1", names["body"], body[0] + BODY_RING / 2, body_y)
+    label(top, "Metal1", names["well"], well_pad[0] + WELL_TAP / 2, well_y)
     return top
 
 

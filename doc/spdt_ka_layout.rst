@@ -1,0 +1,128 @@
+=========================================
+spdt_ka layout: floorplan and RF straps
+=========================================
+
+The whole switch is drawn by ``abirs build designs/spdt_ka.toml`` from the
+hand-picked first sizes of the design file. The figures below were made by
+that command (``make build``) and by ``signoff run signoff/spdt_ka.toml`` on
+2026-12-23, on the layout shown in the figure.
+
+.. figure:: spdt_ka_layout.png
+   :width: 100%
+
+   The switch as drawn, from ``make layout-png`` (``klayout -zz``). The
+   antenna arm is on the left, the load arm on the right.
+
+1 Floorplan
+===========
+
+The rfin axis runs vertically through the middle of the block, and the two
+arms are mirror images about it. The four spiral markers stand in one row
+below a horizontal band that holds the devices and the RF straps. Each
+switch cell sits directly on the two leads of its own spiral, with its drain
+and source bars on the TopMetal1 lead stubs, so each device and its spiral
+form one tank. The series tank of each arm is next to the axis and the shunt
+tank outside it. The GSG pad row stands above the antenna arm, and the 50 Ohm
+load and a TopMetal2 ground bus above the load arm.
+
+The dimensions of the floorplan are given in the following table. The
+floorplan is computed before any drawing, and a test holds the drawn bounding
+box to it.
+
+================================ ===================================
+Item                             Value
+================================ ===================================
+bounding box                     472.7 um by 210.2 um
+area                             99386 um2, against the 120000 um2 row
+spiral markers (IND)             109.4, 112.7, 109.4 and 115.1 um (L1 to L4)
+marker gap, rfin feed channel    2 um, 10 um
+strap band above the markers     3.4 to 17.4 um
+control lines (Metal4)           4 lines at 3 um pitch above the cells
+pads                             50 um square, 100 um pitch
+================================ ===================================
+
+The plan's sketch stacks each arm's two spirals across the axis. This layout
+places them in line along the band instead, with smaller spirals (w = 4 um)
+than the sketch assumed (118 um cells), and puts the pad row over the arm
+rather than at its end. The area row then holds with 17 % to spare.
+
+2 Tanks
+=======
+
+The devices and spirals are listed in the following table. Each spiral's IND
+marker is its clear zone, w + 10 um beyond the outer turn, and only its two
+leads leave it.
+
+====== ===================== ============================== ========
+Tank   Device                Spiral (w, s, d, turns)        Model L
+====== ===================== ============================== ========
+L1, M1 28 x 2.0 um, series   4, 2.1, 49.0 um, 3             818 pH
+L2, M2 12 x 2.5 um, shunt    4, 2.1, 64.5 um, 2             516 pH
+L3, M3 28 x 2.0 um, series   4, 2.1, 49.0 um, 3             818 pH
+L4, M4 12 x 2.5 um, shunt    4, 2.1, 42.5 um, 4             1242 pH
+====== ===================== ============================== ========
+
+The shunt devices have an even finger count, so both outer diffusions are
+sources, and each is grounded on both sides of its fingers. The spiral check
+compares all four drawn spirals with the schematic in every build.
+
+3 RF straps
+===========
+
+The RF straps run on TopMetal2, 14 um wide, over the bars of the devices. The
+bars of M1 and M3 reach them through a TopVia2 column each. The shorter bars
+of M2 and M4 reach them through the four TopVia2 cuts of the spiral landing
+under each bar. The partial inductance of each strap, summed
+over its routed segments by ``abirs.straps``, is given in the following
+table. The build prints it and writes it to ``build/straps/spdt_ka.csv``.
+
+========= =============================== ========== ======
+Strap     Between                         Length     L
+========= =============================== ========== ======
+rfin_m1   rfin junction and M1            56.8 um    28.0 pH
+ant_m1    M1 and the pad neck             53.6 um    25.9 pH
+ant_m2    M2 and the pad neck             53.4 um    25.7 pH
+ant_pad   neck up to the signal pad       27.7 um    10.1 pH
+vss_m2    M2 source to the outer G pad    57.1 um    21.3 pH
+rfin_m3   rfin junction and M3            56.8 um    28.0 pH
+ld_m3     M3 and the load                 54.2 um    26.3 pH
+ld_m4     M4 and the load                 54.0 um    26.1 pH
+vss_m4    M4 source to the ground bus     43.7 um    15.8 pH
+vss_rl    load to the ground bus (4 um)   20.7 um    9.8 pH
+========= =============================== ========== ======
+
+Every strap stays under the plan's 0.05 nH. In the through state the signal
+passes rfin_m1, ant_m1 and ant_pad, 64 pH in all. The signed-off extraction
+carries the straps' resistance and capacitance but no inductance.
+
+4 Pads, ground and controls
+===========================
+
+The GSG pads are TopMetal2 and TopMetal1 only, with the passivation opening
+5 um inside the metal and a TopVia2 ring outside the opening. The signal pad
+is ``ant``, and ``vss`` is labelled on the inner ground pad. The ground bus of
+the load arm leaves the inner ground pad on TopMetal2. The controls and bias
+(``ctrl``, ``ctrl_b``, ``vdd`` and the body returns on ``vss``) run on Metal4
+lines above the cells, with Metal2 and Metal3 drops to the resistor heads,
+and end at the right edge. ``rfin`` is labelled at the junction on the axis,
+where the feed arrives through the channel between the series spirals.
+
+The two ground pads are joined on chip only through the 1 um Metal4 vss line,
+so their RF ground is the probe's or the level above's. The outer ground pad
+carries M2 and L2, the inner one the load arm.
+
+5 Checks
+========
+
+``signoff run signoff/spdt_ka.toml`` on this layout passed drc, lvs (21
+devices and 6 ports), pex and the area row (99386 um2), and caught the three
+layout faults: the shorted antenna shunt device and the opened rfin strap
+fail lvs, and the TopMetal1 spacing cut fails drc. The rows that need the
+benches stand in signoff/pending.
+
+The capacitance report (``make cap-report``, in the extraction report of
+spdt_ka) gives 1034 fF for the project's extraction against 181 fF from
+Magic, whose figure loses the RF nets' capacitance because it reads each
+spiral as a wire. On the copy without spirals, kpex's wiring is 385 fF
+against Magic's 297 fF (ratio 1.30). The project's share is over one half in
+both, so the plan's postsim fallback is not applied.

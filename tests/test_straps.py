@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# test_straps.py   strap inductance against closed forms and bad input
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from abirs.inductance import MU_0, segment_self
+from abirs.straps import (Strap, StrapError, bars, inductance, largest,
+                          length, read_csv, report, write_csv)
+
+
+def straight_bar(length, width, thickness):
+    # Rosa and Grover, rectangular bar, sizes in um
+    section = width + thickness
+    return (MU_0 * length * 1e-6 / (2 * math.pi)
+            * (math.log(2 * length / section) + 0.5
+               + 0.2235 * section / length))
+
+
+def collinear(name, total, width, pieces):
+    points = tuple((total * index / pieces, 0.0)
+                   for index in range(pieces + 1))
+    return Strap(name, "TopMetal2", width, points)
+
+
+# ----------------------------------------------------------------------------
+# Closed forms
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("total, width", [(60.0, 10.0), (100.0, 5.0)])
+def test_straight_strap_matches_bar(total, width):
+    strap = collinear("rfin_m1", total, width, 3)
+    expected = straight_bar(total, width, 3.0)
+    print(f"{total:g} um x {width:g} um: strap {inductance(strap) * 1e12:.3f}"
+          f" pH, closed form {expected * 1e12:.3f} pH")
+    assert length(strap) == pytest.approx(total)
+    assert inductance(strap) == pytest.approx(expected, rel=0.02)
+
+
+def test_hand_figure():
+    strap = Strap("rfin_m1", "TopMetal2", 10.0, ((0, 0), (60, 0)))
+    value = inductance(strap)
+    assert value == pytest.approx(straight_bar(60, 10, 3), rel=0.02)
+    assert 25e-12 < value < 45e-12
+
+
+def test_bent_strap_has_no_mutual():
+    strap = Strap("ant_m1", "TopMetal1", 8.0, ((0, 0), (50, 0), (50, 80)))
+    pieces = bars(strap)
+    selves = sum(segment_self(bar.length, bar.width, bar.thickness)
+                 for bar in pieces)
+    assert [bar.thickness for bar in pieces] == [2.0, 2.0]
+    assert inductance(strap) == pytest.approx(selves, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Lists and reports
+# ----------------------------------------------------------------------------
+
+def test_largest_ignores_order():
+    short = Strap("short", "TopMetal2", 10.0, ((0, 0), (40, 0)))
+    long = Strap("long", "TopMetal2", 10.0, ((0, 0), (30, 0), (60, 30)))
+    assert largest([short, long]) == long
+    assert largest([long, short]) == long
+
+
+def test_report_names_largest():
+    short = Strap("short", "TopMetal2", 10.0, ((0, 0), (40, 0)))
+    long = Strap("long_strap", "TopMetal1", 5.0, ((0, 0), (0, 90)))
+    lines = report([short, long])
+    assert len(lines) == 4
+    assert len({len(line) for line in lines[:3]}) == 1
+    assert lines[-1].startswith("largest: long_strap")
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+GOOD = ((0, 0), (20, 0))
+
+
+@pytest.mark.parametrize("call, straps", [
+    (inductance, Strap("", "TopMetal2", 5.0, GOOD)),
+    (inductance, Strap("a", "Metal5", 5.0, GOOD)),
+    (inductance, Strap("a", "TopMetal2", 0.0, GOOD)),
+    (inductance, Strap("a", "TopMetal2", -2.0, GOOD)),
+    (inductance, Strap("a", "TopMetal2", math.nan, GOOD)),
+    (inductance, Strap("a", "TopMetal2", math.inf, GOOD)),
+    (inductance, Strap("a", "TopMetal2", 5.0, ((0, 0),))),
+    (length, Strap("a", "TopMetal2", 5.0, ((0, 0), (20, 0), (20, 0)))),
+    (bars, Strap("a", "TopMetal2", 5.0, ((0, 0), (20, 10)))),
+    (largest, [Strap("a", "TopMetal2", 5.0, GOOD)] * 2),
+    (report, [Strap("a", "TopMetal2", 5.0, GOOD)] * 2),
+    (largest, []),
+    (report, []),
+])
+def test_bad_strap(call, straps):
+    with pytest.raises(StrapError):
+        call(straps)
+
+
+def test_duplicate_names_not_written(tmp_path):
+    with pytest.raises(StrapError, match="strap a"):
+        write_csv(tmp_path / "straps.csv",
+                  [Strap("a", "TopMetal2", 5.0, GOOD)] * 2, "test")
+
+
+HEADER = "name,layer,length_um,width_um,inductance_ph\n"
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "name;layer;length_um;width_um;inductance_ph\nrfin,TopMetal2,20,5,10\n",
+    HEADER + "rfin,TopMetal2,20,5\n",
+    HEADER + "rfin,TopMetal2,20,5,ten\n",
+    HEADER + "rfin,TopMetal2,20,5,nan\n",
+    HEADER + "rfin,TopMetal2,20,5,-1\n",
+    HEADER,
+    "",
+])
+def test_bad_table(tmp_path, text):
+    path = tmp_path / "straps.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(StrapError, match="straps.csv"):
+        read_csv(path)
+
+
+def test_table_round_trip(tmp_path):
+    straps = [collinear("rfin_m1", 60.0, 10.0, 3),
+              Strap("ant_m1", "TopMetal1", 7.5,
+                    ((0, 0), (25, 25), (25, 70)))]
+    path = tmp_path / "straps.csv"
+    write_csv(path, straps, "designs/switch.toml")
+    assert path.read_text().startswith("# generated by abirs.straps")
+    table = read_csv(path)
+    assert list(table) == ["rfin_m1", "ant_m1"]
+    for strap in straps:
+        assert table[strap.name] == pytest.approx(inductance(strap),
+                                                  rel=1e-9)

@@ -20,14 +20,23 @@ Run the tests:
 
     make test
 
-`abirs build designs/ka_cells.toml` builds one design file into
-`build/netlist`, `build/gds` and `build/pex`.
+`abirs build designs/spdt_ka.toml` builds one design file into
+`build/netlist`, `build/gds` and `build/pex`. For the whole switch it also
+prints the partial inductance of each RF strap and writes it to
+`build/straps/spdt_ka.csv`. `designs/ka_cells.toml` holds the central cells
+on their own.
+
+Redraw the layout picture of the datasheet and the capacitance reports
+(kpex against Magic) from a fresh build:
+
+    make layout-png
+    make cap-report
 
 Open a built layout with the kit's technology and layer properties:
 
     klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt \
             -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
-            build/gds/spiral_test.gds
+            build/gds/spdt_ka.gds
 
 Rerun one bench of a sign-off configuration at one corner and temperature,
 on the extracted netlists of the last build:
