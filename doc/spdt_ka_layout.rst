@@ -107,9 +107,10 @@ lines above the cells, with Metal2 and Metal3 drops to the resistor heads,
 and end at the right edge. ``rfin`` is labelled at the junction on the axis,
 where the feed arrives through the channel between the series spirals.
 
-The two ground pads are joined on chip only through the 1 um Metal4 vss line,
-so their RF ground is the probe's or the level above's. The outer ground pad
-carries M2 and L2, the inner one the load arm.
+The two ground pads are joined on chip by a TopMetal1 bar, 5.5 um wide, that
+runs just below the pad row and under the signal pad's neck. The outer ground
+pad carries M2 and L2, the inner one the load arm, so the load arm's ground
+reaches the outer pad only through that bar.
 
 5 Checks
 ========
@@ -121,8 +122,8 @@ fail lvs, and the TopMetal1 spacing cut fails drc. The rows that need the
 benches stand in signoff/pending.
 
 The capacitance report (``make cap-report``, in the extraction report of
-spdt_ka) gives 1034 fF for the project's extraction against 181 fF from
+spdt_ka) gives 1059 fF for the project's extraction against 189 fF from
 Magic, whose figure loses the RF nets' capacitance because it reads each
-spiral as a wire. On the copy without spirals, kpex's wiring is 385 fF
-against Magic's 297 fF (ratio 1.30). The project's share is over one half in
+spiral as a wire. On the copy without spirals, kpex's wiring is 409 fF
+against Magic's 309 fF (ratio 1.33). The project's share is over one half in
 both, so the plan's postsim fallback is not applied.

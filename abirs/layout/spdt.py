@@ -41,6 +41,7 @@ STUB_HEIGHT   = 0.46    # Metal2 from a pin to its drop
 STACK         = 4.0     # via stacks from the vss line to the ground metal
 STACK_CLEAR   = 0.2     # top of those stacks below the pad row
 PAD_EXIT      = 7.5     # straight metal leaving a pad (Pad.fR)
+BAR_CLEAR     = 2.0     # ground bar below the pads' TopMetal1
 LOAD_GAP      = 1.5     # ld strap to the load resistor body
 GROUND_STEP   = 9.0     # shunt source bar to the load arm's ground neck
 BAR_VIA_GAP   = 0.6     # spiral landing to the first TopVia2 on a bar
@@ -440,6 +441,11 @@ def _lines(top: db.Cell, plan: Floorplan, first: float) -> None:
         _stack(top, metals, x1, y2 - STACK, x2, y2)
         box(top, metals[-1], x1, min(y2 - STACK, plan.pad_y - PAD_EXIT), x2,
             plan.pad_y + STACK)
+
+    # TopMetal1 bar between the two ground pads, under the signal pad's neck
+    inner = side * plan.pads["g_inner"]
+    box(top, "TopMetal1", side * outer, plan.pad_y - PAD_EXIT, inner,
+        plan.pad_y - BAR_CLEAR)
 
 
 def _load(top: db.Cell, resistor: db.Cell, plan: Floorplan) -> Strap:
