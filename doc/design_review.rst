@@ -3,8 +3,9 @@ Abirs design review record
 ==========================
 
 The plan of Abirs was reviewed before any design work, two further cases
-came from a second reading of the plan and the specification, and the
-central cells were reviewed once they had landed. Each finding below gives
+came from a second reading of the plan and the specification, the central
+cells were reviewed once they had landed, and the first layout of the whole
+switch was reviewed because its floorplan departs from the plan's. Each finding below gives
 the failing case, its severity, the fix (or the reason for none) and the
 test or run that covers it. The state column says what
 the present build does about it: closed, open (with the step that will
@@ -250,3 +251,88 @@ there.
      - ``tests/test_build.py``: each run's TMPDIR lies in its own folder,
        and two builds at once into separate folders both pass.
      - closed
+
+4 Findings of the review of the first whole-switch layout
+=========================================================
+
+The first layout of spdt_ka places each arm's spirals in line along one band
+and the pad row above the antenna arm, where the plan stacks them across the
+axis with the pad at the arm's end. The review of that change read the
+requirements, the plan, the layout document and the generator, ran ngspice
+.ac on the extraction at tt 27 C, ss -40 and 125 C and ff -40 and 125 C, and
+estimated the strap and ground-path effects on a reduced lumped model of the
+schematic with the extracted node capacitances. The benches of the
+specification do not exist yet, so its figures are its own runs, not the
+project's. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 22 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - W1
+     - Input return loss fails on the extraction with the hand-picked
+       sizes, before any strap inductance: at 40 GHz, tt 27 C, 6.5 dB
+       through and 6.0 dB isolate, and 4.9 dB isolate at ss 125 C. The
+       spirals were picked on the off capacitance and their own Cs only,
+       while ant carries 50 fF of wiring, rfin 17 fF and ld 22 fF.
+     - high
+     - Size the spirals on the extracted node capacitances (sizing step),
+       and narrow the 14 um straps.
+     - sp_through and sp_isolate on the extraction (benches step); the
+       rows stand in signoff/pending.
+     - open (steps 3 and 4)
+   * - W2
+     - About 67 fF sits across L2 (pad 27 fF, bar 5 fF, straps and
+       wiring), against the 45 fF that L2 of 516 pH resonates at 33 GHz,
+       so its tank sits near 27 GHz and the ant wiring costs 0.4 dB of loss
+       at 30 GHz.
+     - medium
+     - L2 sized on the whole capacitance at ant (about 0.35 nH).
+     - the sizing step's L2 rule, sp_through
+     - open (step 4)
+   * - W3
+     - M2 returns to the outer ground pad, which reaches the vss pin only
+       through the 200 um TopMetal1 bar between the pads (179 pH, j45 Ohm at
+       40 GHz). Unless the probe or the level above ties the pads,
+       isolation falls by 6 to 8.6 dB, to about 15 to 17 dB.
+     - medium
+     - None in this layout beyond the bar. A GSG probe and the tile's
+       ground plane tie the pads. The bar is listed as the strap vss_bar,
+       so that the strap analysis can put it in M2's return.
+     - the strap table of the build (vss_bar), the strap analysis
+     - open (step 3)
+   * - W4
+     - rfin is labelled at the junction inside the block. A feed reaches it
+       only through the 10 um channel between the series spirals (about
+       82 pH, no ground beside it) or from the top between the pads, so a
+       user's feed is not the port that the benches drive.
+     - medium
+     - None yet. The benches of step 3 drive rfin at the junction, and a
+       case with the channel feed added is to be run beside them.
+     - benches step
+     - open (step 3)
+   * - W5
+     - Insertion loss at 30 GHz on the extraction is 1.96 dB at tt and
+       2.25 dB at ss 125 C against 2.5 dB, with DC wiring resistance only.
+       The stretch row at 33 GHz misses (2.28 and 2.59 dB).
+     - medium
+     - As W1 and W2.
+     - sp_through at ss 125 C
+     - open (steps 3 and 4)
+   * - W6
+     - The strap table gave each strap's partial self inductance only. The
+       collinear straps rfin_m1 and ant_m1 add 2 x 6 pH of mutual
+       inductance, and the ground returns (the bar and the load arm's
+       ground bus) were not listed.
+     - low
+     - The bar (vss_bar) and the ground bus (vss_bus) are listed in the
+       strap table. Mutual terms between straps are not summed.
+     - ``tests/test_spdt_layout.py::test_straps_are_the_routed_rf_paths``
+     - partly closed
+

@@ -89,11 +89,17 @@ ld_m3     M3 and the load                 54.2 um    26.3 pH
 ld_m4     M4 and the load                 54.0 um    26.1 pH
 vss_m4    M4 source to the ground bus     43.7 um    15.8 pH
 vss_rl    load to the ground bus (4 um)   20.7 um    9.8 pH
+vss_bus   ground bus, whole (25 um)       222.7 um   146.8 pH
+vss_bar   bar between the G pads (TM1)    200.0 um   179.4 pH
 ========= =============================== ========== ======
 
-Every strap stays under the plan's 0.05 nH. In the through state the signal
-passes rfin_m1, ant_m1 and ant_pad, 64 pH in all. The signed-off extraction
-carries the straps' resistance and capacitance but no inductance.
+Every signal strap stays under the plan's 0.05 nH. In the through state the
+signal passes rfin_m1, ant_m1 and ant_pad, 64 pH in self terms and about
+76 pH with the mutual inductance of the two collinear straps (6 pH, counted
+twice), which the table does not sum. The ground bus and the bar between the
+ground pads are ground returns, listed so that the strap analysis can carry
+them. The signed-off extraction carries the straps' resistance and
+capacitance but no inductance.
 
 4 Pads, ground and controls
 ===========================
@@ -109,8 +115,9 @@ where the feed arrives through the channel between the series spirals.
 
 The two ground pads are joined on chip by a TopMetal1 bar, 5.5 um wide, that
 runs just below the pad row and under the signal pad's neck. The outer ground
-pad carries M2 and L2, the inner one the load arm, so the load arm's ground
-reaches the outer pad only through that bar.
+pad carries M2 and L2, the inner one the vss label and the load arm, so M2's
+ground reaches the vss pin only through that bar (179 pH). A GSG probe and
+the tile's ground plane tie the two pads at RF.
 
 5 Checks
 ========
@@ -120,6 +127,13 @@ devices and 6 ports), pex and the area row (99386 um2), and caught the three
 layout faults: the shorted antenna shunt device and the opened rfin strap
 fail lvs, and the TopMetal1 spacing cut fails drc. The rows that need the
 benches stand in signoff/pending.
+
+The first layout was reviewed because its floorplan departs from the plan's
+(the design review record, section 4). On the extraction, with its own .ac
+runs, the review found the input return loss under 10 dB at 40 GHz in both
+states with these hand-picked sizes, because the spirals were picked without
+the wiring and well capacitance at each node. Those rows stand in
+signoff/pending until the benches and the sizing step.
 
 The capacitance report (``make cap-report``, in the extraction report of
 spdt_ka) gives 1059 fF for the project's extraction against 189 fF from

@@ -89,9 +89,12 @@ def test_spiral_check_fails_on_a_changed_spiral(switch, tmp_path):
 
 
 def test_straps_are_the_routed_rf_paths(drawn):
-    routed = drawn[3]
-    names = {strap.name for strap in routed}
-    assert {"rfin_m1", "ant_m1", "ant_m2", "ant_pad", "vss_m2", "rfin_m3",
-            "ld_m3", "ld_m4", "vss_m4", "vss_rl"} == names
-    for strap in routed:
-        assert straps.inductance(strap) < 60e-12, strap.name
+    # The ground tie between the two pads is listed too; it is the one
+    # path over the plan's 0.05 nH, and no signal strap may reach it.
+    routed = {strap.name: strap for strap in drawn[3]}
+    signal = {"rfin_m1", "ant_m1", "ant_m2", "ant_pad", "vss_m2", "rfin_m3",
+              "ld_m3", "ld_m4", "vss_m4", "vss_rl"}
+    assert set(routed) == signal | {"vss_bus", "vss_bar"}
+    print("\n".join(straps.report(routed.values())))
+    for name in signal:
+        assert straps.inductance(routed[name]) < 60e-12, name

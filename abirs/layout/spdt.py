@@ -357,12 +357,14 @@ def draw(layout: db.Layout, switch, pcells: dict, plan: Floorplan
 
     # load arm: ground bus and the 50 Ohm load
     bus_left = side * plan.pads["g_inner"] + PAD_SIZE / 2
-    box(top, "TopMetal2", bus_left, plan.pad_y, plan.box[2],
-        plan.pad_y + GROUND_BUS)
-    straps.append(_load(top, pcells["rl"], plan))
+    bus_y = plan.pad_y + GROUND_BUS / 2
+    bus = Strap("vss_bus", "TopMetal2", GROUND_BUS,
+                ((bus_left, bus_y), (plan.box[2], bus_y)))
+    _strap(top, bus)
+    straps += [bus, _load(top, pcells["rl"], plan)]
 
     # control lines and the vss line's ties to the ground metal
-    _lines(top, plan, min(drops) - LANDING_BOX)
+    straps.append(_lines(top, plan, min(drops) - LANDING_BOX))
     return top, straps
 
 
@@ -415,7 +417,9 @@ def _drops(top: db.Cell, device: Device, cell: switch_layout.SwitchCell,
     return places
 
 
-def _lines(top: db.Cell, plan: Floorplan, first: float) -> None:
+def _lines(top: db.Cell, plan: Floorplan, first: float) -> Strap:
+    """Control lines, the vss line and the bar between the ground pads;
+    returns the bar."""
     side = ARMS["antenna"]["side"]
     outer = plan.pads["g_outer"]
     right = plan.box[2]
@@ -443,9 +447,12 @@ def _lines(top: db.Cell, plan: Floorplan, first: float) -> None:
             plan.pad_y + STACK)
 
     # TopMetal1 bar between the two ground pads, under the signal pad's neck
-    inner = side * plan.pads["g_inner"]
-    box(top, "TopMetal1", side * outer, plan.pad_y - PAD_EXIT, inner,
-        plan.pad_y - BAR_CLEAR)
+    width = PAD_EXIT - BAR_CLEAR
+    y = plan.pad_y - BAR_CLEAR - width / 2
+    bar = Strap("vss_bar", "TopMetal1", width,
+                ((side * outer, y), (side * plan.pads["g_inner"], y)))
+    _strap(top, bar)
+    return bar
 
 
 def _load(top: db.Cell, resistor: db.Cell, plan: Floorplan) -> Strap:
