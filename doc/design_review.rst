@@ -5,11 +5,11 @@ Abirs design review record
 The plan of Abirs was reviewed before any design work, two further cases
 came from a second reading of the plan and the specification, the central
 cells were reviewed once they had landed, and the first layout of the whole
-switch was reviewed because its floorplan departs from the plan's. Each finding below gives
-the failing case, its severity, the fix (or the reason for none) and the
-test or run that covers it. The state column says what
-the present build does about it: closed, open (with the step that will
-close it), or partly closed.
+switch was reviewed because its floorplan departs from the plan's. Each
+finding below gives the failing case, its severity, the fix (or the reason
+for none) and the test or run that covers it. The state column says what the
+present build does about it: closed, open (with the step that will close
+it), or partly closed.
 
 1 Findings of the plan review
 =============================
