@@ -9,7 +9,8 @@ import klayout.db as db
 from abirs import spiral_geometry as geometry
 from abirs.layout import layers, spiral_layout
 from abirs.layout import switch as switch_layout
-from abirs.layout.primitives import box, cut_array, label, layer, pin, via
+from abirs.layout.primitives import (box, cut_array, label, layer, pin, via,
+                                     via_stack)
 from abirs.layout.rules import value
 from abirs.straps import Strap
 
@@ -204,13 +205,6 @@ def _x(side: int, u1: float, u2: float) -> tuple[float, float]:
 def _ubox(cell: db.Cell, name: str, side: int, u1, y1, u2, y2) -> None:
     x1, x2 = _x(side, u1, u2)
     box(cell, name, x1, y1, x2, y2)
-
-
-def _stack(cell: db.Cell, metals: list[str], x1, y1, x2, y2) -> None:
-    for metal in metals:
-        box(cell, metal, x1, y1, x2, y2)
-    for lower, upper in zip(metals, metals[1:]):
-        via(cell, lower, upper, x1, y1, x2, y2)
 
 
 def _strap(cell: db.Cell, strap: Strap, begin: float = 0.0,
@@ -433,17 +427,15 @@ def _lines(top: db.Cell, plan: Floorplan, first: float) -> Strap:
     # ties from the vss line to each ground pad and the ground bus, kept
     # under the pads' edge so that no Metal5 lies inside a pad
     y = plan.lines["vss"]
-    stacks = [(side * outer, ["Metal4", "Metal5", "TopMetal1"]),
-              (side * plan.pads["g_inner"], ["Metal4", "Metal5",
-                                              "TopMetal1"]),
-              (right - STACK, ["Metal4", "Metal5", "TopMetal1",
-                               "TopMetal2"])]
-    for x, metals in stacks:
+    stacks = [(side * outer, "TopMetal1"),
+              (side * plan.pads["g_inner"], "TopMetal1"),
+              (right - STACK, "TopMetal2")]
+    for x, ground in stacks:
         x1, x2 = x - STACK / 2, x + STACK / 2
         y2 = plan.pad_y - STACK_CLEAR
         box(top, "Metal4", x1, y - half, x2, y2)
-        _stack(top, metals, x1, y2 - STACK, x2, y2)
-        box(top, metals[-1], x1, min(y2 - STACK, plan.pad_y - PAD_EXIT), x2,
+        via_stack(top, "Metal4", ground, x1, y2 - STACK, x2, y2)
+        box(top, ground, x1, min(y2 - STACK, plan.pad_y - PAD_EXIT), x2,
             plan.pad_y + STACK)
 
     # TopMetal1 bar between the two ground pads, under the signal pad's neck
@@ -475,20 +467,19 @@ def _load(top: db.Cell, resistor: db.Cell, plan: Floorplan) -> Strap:
     if len(heads) != 2:
         raise FloorplanError("the load resistor has no two Metal1 heads")
     inner, outer = heads
-    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
-              "TopMetal2"]
 
     # inner head down into the ld strap
     x = inner.center().x
     box(top, "Metal1", inner.left, band[1] - STACK, inner.right, inner.top)
-    _stack(top, metals, x - STACK / 2, band[1] - STACK, x + STACK / 2,
-           band[1])
+    via_stack(top, "Metal1", "TopMetal2", x - STACK / 2, band[1] - STACK,
+              x + STACK / 2, band[1])
 
     # outer head up to a stack, then a neck to the ground bus
     x = outer.center().x
     y1 = band[1] + 5.0
     box(top, "Metal1", outer.left, outer.bottom, outer.right, y1 + STACK)
-    _stack(top, metals, x - STACK / 2, y1, x + STACK / 2, y1 + STACK)
+    via_stack(top, "Metal1", "TopMetal2", x - STACK / 2, y1, x + STACK / 2,
+              y1 + STACK)
     strap = Strap("vss_rl", "TopMetal2", STACK, ((x, y1 + STACK / 2),
                                                  (x, plan.pad_y)))
     _strap(top, strap, STACK / 2, 2.0)
