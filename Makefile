@@ -22,7 +22,7 @@ ifneq ($(SYSTEM_CERTS),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all env build test signoff cap-report layout-png clean
+.PHONY: all env build test signoff check-loss cap-report layout-png clean
 
 all: build signoff
 
@@ -58,13 +58,20 @@ build: env
 test: $(VENV)/.done
 	$(PY) -m pytest -q
 
+# The benches' post scripts run as python3 and import abirs.
 signoff: env
 	@status=0; for config in $(SIGNOFF); do \
 	    echo "== signoff run $$config"; \
-	    signoff run -v $$config || status=1; \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -v $$config \
+	        || status=1; \
 	    values=build/signoff/$$(basename $$config .toml)/spec/values.csv; \
 	    if [ -f $$values ]; then cat $$values; fi; \
 	done; exit $$status
+
+# Loss at 30 GHz on the project's own extraction, the check of the
+# shunt_short_loss fault
+check-loss: env
+	$(PY) -m abirs check-loss
 
 # ----------------------------------------------------------------------------
 # Reports

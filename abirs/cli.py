@@ -12,6 +12,24 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("build", help="netlists, layouts, extraction")
     build.add_argument("design", type=Path)
+    loss = commands.add_parser("check-loss",
+                               help="loss at 30 GHz on an extraction")
+    loss.add_argument("--netlist", type=Path,
+                      default=Path("build/pex/spdt_ka.spice"))
+    loss.add_argument("--folder", type=Path,
+                      default=Path("build/check-loss"))
+    loss.add_argument("--corner", default="tt")
+    loss.add_argument("--temp", type=float, default=27)
+    run = commands.add_parser("bench", help="one bench on an extraction")
+    run.add_argument("name", help="sp_through, sp_isolate, p1db, switching")
+    run.add_argument("--netlist", type=Path,
+                     default=Path("build/pex/spdt_ka.spice"))
+    run.add_argument("--folder", type=Path, help="default build/bench/NAME")
+    run.add_argument("--corner", default="tt")
+    run.add_argument("--temp", type=float, default=27)
+    run.add_argument("--vdd", type=float, default=1.2)
+    run.add_argument("--param", action="append", default=[],
+                     metavar="NAME=VALUE", help="a .param of the deck")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "build":
@@ -22,7 +40,37 @@ def main(argv: list[str] | None = None) -> int:
         except Exception as error:
             print(f"abirs build: error: {error}", file=sys.stderr)
             return 2
+    elif arguments.command == "check-loss":
+        from abirs.bench import check_loss
+        try:
+            passed, line = check_loss(arguments.netlist, arguments.folder,
+                                      arguments.corner, arguments.temp)
+        except Exception as error:
+            print(f"check-loss: error: {error}", file=sys.stderr)
+            return 2
+        print(line)
+        return 0 if passed else 1
+    elif arguments.command == "bench":
+        from abirs import bench
+        folder = arguments.folder or Path("build/bench") / arguments.name
+        try:
+            params = dict(_assignment(text) for text in arguments.param)
+            found = bench.run(arguments.name, arguments.netlist, folder,
+                              arguments.corner, arguments.temp,
+                              arguments.vdd, params)
+        except Exception as error:
+            print(f"abirs bench: error: {error}", file=sys.stderr)
+            return 2
+        for name, value in found.items():
+            print(f"{name} = {value:.4f}")
     return 0
+
+
+def _assignment(text: str) -> tuple[str, str]:
+    name, equals, value = text.partition("=")
+    if not equals or not name.strip() or not value.strip():
+        raise ValueError(f"--param {text!r} is not NAME=VALUE")
+    return name.strip(), value.strip()
 
 
 if __name__ == "__main__":

@@ -5,11 +5,15 @@ Abirs design review record
 The plan of Abirs was reviewed before any design work, two further cases
 came from a second reading of the plan and the specification, the central
 cells were reviewed once they had landed, and the first layout of the whole
-switch was reviewed because its floorplan departs from the plan's. Each
-finding below gives the failing case, its severity, the fix (or the reason
-for none) and the test or run that covers it. The state column says what the
-present build does about it: closed, open (with the step that will close
-it), or partly closed.
+switch was reviewed twice, first because its floorplan departs from the
+plan's and then by held-out decks. Each finding below gives the failing
+case, its severity, the fix (or the reason for none) and the test or run
+that covers it. The state column says what the present build does about
+it: closed, open (with the issue that will close it), or partly closed.
+The issues are named by their subject: the strap analysis issue, the
+spiral capacitance issue, the spiral model issue, the feed and ground issue
+(the feed spiral LF, ground pins at rfin and a slotted ground plane) and
+the sizing issue.
 
 1 Findings of the plan review
 =============================
@@ -37,9 +41,11 @@ The findings R1 to R9 are listed in the following table.
      - ``tests/test_switch_cell.py`` (body within 10 mV with nodesets in both
        gate states, and the false point at -7.3 V caught without them) and
        ``tests/test_build.py`` (body and well of the extracted cell within
-       10 mV). The dc_op bench with its goal comes with the benches of
-       spdt_ka.
-     - partly closed
+       10 mV). The extraction holds the wells as junction capacitors and no
+       isolbox model, so every body of it sits at exactly 0 V and a bench
+       of the operating point could not fail (finding C8); none is
+       written.
+     - closed
    * - R2
      - signoff's LVS reader has no isolbox device, so a cell with isolated
        wells can never pass lvs.
@@ -69,43 +75,45 @@ The findings R1 to R9 are listed in the following table.
      - RN feeds each well, and Coff and the terminal capacitances come from
        the cell_ac bench on the extracted cell.
      - cell_ac in ``signoff run signoff/spdt_ka.toml`` (Coff 23.4 to
-       24.0 fF over the corners); sp_through and sp_isolate come with
-       spdt_ka.
-     - open (benches and sizing of spdt_ka)
+       24.0 fF over the corners), and sp_through and sp_isolate of spdt_ka
+       at the nine points.
+     - open (sizing issue)
    * - R5
      - Strap inductance is in no netlist that signoff accepts; 0.2 nH per
        arm drops the isolate-state return loss to 9 dB.
      - high
      - Straps held to about 0.05 nH, ``abirs.straps`` and the strap
        analysis.
-     - ``make check-straps``, with the layout and benches of spdt_ka
-     - open (layout of spdt_ka)
+     - ``make check-straps``
+     - open (strap analysis issue)
    * - R6
      - The loss half of the shunt-short fault cannot be caught by signoff's
        spec, because signoff refuses an extraction that differs from the
        schematic.
      - high
      - The command form ``make check-loss``.
-     - the fault entry shunt_short_loss of spdt_ka
-     - open (benches of spdt_ka)
+     - the fault entry shunt_short_loss of spdt_ka, caught in CI (31.97 dB
+       at 30 GHz at tt on the faulted copy, run by ``make check-loss``)
+     - closed
    * - R7
      - The area row is a bounding box, so an in-line plan fails it.
      - medium
      - A dimensioned, stacked floorplan at 100 um pad pitch.
-     - the area row of spdt_ka
-     - open (layout of spdt_ka)
+     - the area row of spdt_ka (99386 um2 in CI)
+     - closed
    * - R8
      - A strap-open fault cut only in TopMetal2 leaves the net whole.
      - medium
      - The patch removes the strap on every layer over 5 um.
-     - the fault entry strap_open of spdt_ka
-     - open (layout of spdt_ka)
+     - the fault entry strap_open of spdt_ka, caught by lvs in CI
+     - closed
    * - R9
      - CI on a machine of 2 cores may exceed 60 minutes.
      - medium
-     - The budget binds on 2 cores, the P1dB sweep steps coarsely, faults
-       run in parallel.
-     - the CI time of every landing
+     - The budget binds on 2 cores, the bench windows are cut to what their
+       settling needs and held against long runs, and each fault rebuilds
+       only the design file that it changes.
+     - the CI time of every landing, pinned to 2 cores
      - open (read at each landing)
 
 2 Cases of the second reading
@@ -284,9 +292,10 @@ project's. Its findings are listed in the following table.
      - high
      - Size the spirals on the extracted node capacitances (sizing step),
        and narrow the 14 um straps.
-     - sp_through and sp_isolate on the extraction (benches step); the
-       rows stand in signoff/pending.
-     - open (steps 3 and 4)
+     - sp_through and sp_isolate at the nine points in CI (6.47 dB through
+       and 4.86 dB isolate at worst); both rows stand in
+       ``signoff/pending``.
+     - open (sizing issue, feed and ground issue)
    * - W2
      - About 67 fF sits across L2 (pad 27 fF, bar 5 fF, straps and
        wiring), against the 45 fF that L2 of 516 pH resonates at 33 GHz,
@@ -295,7 +304,7 @@ project's. Its findings are listed in the following table.
      - medium
      - L2 sized on the whole capacitance at ant (about 0.35 nH).
      - the sizing step's L2 rule, sp_through
-     - open (step 4)
+     - open (sizing issue)
    * - W3
      - M2 returns to the outer ground pad, which reaches the vss pin only
        through the 200 um TopMetal1 bar between the pads (179 pH, j45 Ohm at
@@ -306,25 +315,26 @@ project's. Its findings are listed in the following table.
        ground plane tie the pads. The bar is listed as the strap vss_bar,
        so that the strap analysis can put it in M2's return.
      - the strap table of the build (vss_bar), the strap analysis
-     - open (step 3)
+     - open (strap analysis issue, feed and ground issue)
    * - W4
      - rfin is labelled at the junction inside the block. A feed reaches it
        only through the 10 um channel between the series spirals (about
        82 pH, no ground beside it) or from the top between the pads, so a
        user's feed is not the port that the benches drive.
      - medium
-     - None yet. The benches of step 3 drive rfin at the junction, and a
-       case with the channel feed added is to be run beside them.
-     - benches step
-     - open (step 3)
+     - None yet. The benches drive rfin at the junction; a case with the
+       channel feed added has not been run.
+     - the feed spiral LF at the block edge
+     - open (feed and ground issue)
    * - W5
      - Insertion loss at 30 GHz on the extraction is 1.96 dB at tt and
        2.25 dB at ss 125 C against 2.5 dB, with DC wiring resistance only.
        The stretch row at 33 GHz misses (2.28 and 2.59 dB).
      - medium
      - As W1 and W2.
-     - sp_through at ss 125 C
-     - open (steps 3 and 4)
+     - sp_through at the nine points in CI (1.84 to 2.26 dB at 30 GHz; the
+       stretch row at 33 GHz reads 2.13 to 2.56 dB)
+     - open (sizing issue)
    * - W6
      - The strap table gave each strap's partial self inductance only. The
        collinear straps rfin_m1 and ant_m1 add 2 x 6 pH of mutual
@@ -336,3 +346,183 @@ project's. Its findings are listed in the following table.
      - ``tests/test_spdt_layout.py::test_straps_are_the_routed_rf_paths``
      - partly closed
 
+
+5 Findings of the held-out review of the first whole switch
+===========================================================
+
+The first whole switch was reviewed again after it landed, with decks and
+sums written apart from the project: S-parameter and transient decks at the
+nine points and two crossings, a Greenhouse sum and a current solve of the
+four drawn spirals, a study of spiral choices on a multiport reduction of
+the extraction, and a draw of ten mutants of the product code (seed
+20261223). A reader of the revised plan then worked cases through it. The
+findings H1 to H18 are listed in the following table. None of them is
+closed yet; the benches of spdt_ka now measure the rows that H1 to H3 move
+at the nine points in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - H1
+     - Return loss at rfin fails in both states at every point of the
+       extraction (4.9 to 7.2 dB at 40 GHz against 10 dB), while loss,
+       isolation and P1dB hold. The schematic alone met every row.
+     - high
+     - Spirals sized on the extraction's node capacitances, with the feed
+       spiral LF.
+     - sp_through and sp_isolate at the nine points in CI; both return
+       loss rows stand in ``signoff/pending`` with their figures.
+     - open (sizing issue, feed and ground issue)
+   * - H2
+     - Retuning L1 to L4 alone meets the four S-parameter rows at ss
+       125 C by 0.15 dB, because about 44 fF at the junction of the series
+       devices is tuned by nothing.
+     - high
+     - A series feed spiral LF near Z0^2 C makes the junction a low-pass
+       section (about 0.4 dB of margin in the study).
+     - sp_through and sp_isolate in CI
+     - open (feed and ground issue)
+   * - H3
+     - M2 returns to the vss pin only through the 179 pH TopMetal1 bar
+       between the ground pads. With that inductance, isolation at tt
+       27 C falls from 25 to 4.4 dB and loss at 30 GHz rises from 2.0 to
+       6.5 dB. The R and C extraction shows none of it.
+     - high
+     - A stitched TopMetal2 and TopMetal1 ground plane joining both ground
+       pads and every shunt source, each return carried by the strap
+       analysis.
+     - ``make check-straps``
+     - open (strap analysis issue, feed and ground issue)
+   * - H4
+     - Every spiral of the layout lies outside the range that the model's
+       coefficients were fitted on (w 4 um, d down to 42.5 um).
+     - medium
+     - The fit covers the sizing's search range and the build refuses a
+       spiral outside it.
+     - the spiral model's tests
+     - open (spiral model issue)
+   * - H5
+     - Five of ten mutants survived pytest: a zero strap size, the
+       temperature path of the Python model, and three generator mutants
+       (a cell off its spiral leads, overlapping TopVia2 cuts, a column
+       margin).
+     - medium
+     - Cases just past each bound, Rs at -40 and 125 C through the Python
+       path, and a check named for each layout mutant.
+     - tests of the spiral model issue
+     - open (spiral model issue)
+   * - H6
+     - The straps reader raises a bare decoding error on non-UTF-8 bytes
+       and accepts a NUL byte in a name. A 9 um strap piece lies outside
+       the bar formula.
+     - low
+     - Clear errors naming file and line, and the exact self term of a
+       short rectangular bar.
+     - ``tests/test_straps.py``
+     - open (spiral model issue)
+   * - H7
+     - Neighbouring spirals couple by 1.2 to 1.6 %, which no netlist
+       carries.
+     - low
+     - Mutual inductance between spirals from the drawn centre lines,
+       carried by the strap analysis.
+     - ``make check-straps``
+     - open (spiral model issue, strap analysis issue)
+   * - H8
+     - A solid ground plane fails the kit's slit rules (Slt.c.TM1 and
+       Slt.c.TM2 beyond 30 um).
+     - high
+     - A mesh of bars or a slotted plane along the return current, summed
+       as drawn.
+     - drc of spdt_ka in CI
+     - open (feed and ground issue)
+   * - H9
+     - A plane that closes around a spiral acts as a shorted turn (k of
+       0.36 to 0.48, L 13 to 23 % lower, tank 2 to 4 GHz higher).
+     - high
+     - The opening around each spiral is cut through to the plane's edge,
+       and its coupling to the plane is carried.
+     - a test of one spiral with and without the plane
+     - open (feed and ground issue)
+   * - H10
+     - One ground-return figure cannot hold every return, and the return
+       between the two port grounds was not listed (81 pH behind the load
+       reads 50 + j20 Ohm at 40 GHz).
+     - medium
+     - Ground pins beside rfin, each shunt device and the load close to its
+       ground, every return listed, each port referenced to its own
+       ground.
+     - ``make check-straps``
+     - open (feed and ground issue)
+   * - H11
+     - The area budget left out LF, L0 and their clear zones (6400 to
+       13200 um2 and 8600 to 12100 um2 more).
+     - medium
+     - The floorplanner's box is a hard constraint on every sizing
+       candidate.
+     - the area row in CI, the floorplan tests
+     - open (feed and ground issue, sizing issue)
+   * - H12
+     - Stamping spirals into a reduction of the extraction counts Cp twice.
+     - medium
+     - The extraction's spiral substrate branches are removed before the
+       reduction.
+     - a stamped geometry against a full netlist within 0.01 dB
+     - open (sizing issue)
+   * - H13
+     - The model's spiral capacitance is 2 to 2.5 times low, so L4 of the
+       layout resonates between 27 and 34 GHz, inside the band, against
+       the model's 43 GHz.
+     - high
+     - Capacitance per length from a two-dimensional solve with the
+       fringe, spread along the winding, held against the project's own
+       ladder of the drawn spiral.
+     - the ladder against the model at three geometries
+     - open (spiral capacitance issue)
+   * - H14
+     - The extraction puts every substrate branch at the lead ends, so a
+       sectioned model with ``postsim = 1`` would differ from the
+       schematic's spiral.
+     - high
+     - ``postsim = 1`` drops only the end sections' branches, written by
+       one function for both netlists.
+     - the extraction's spiral against the schematic's two-port within
+       0.1 % up to 52 GHz
+     - open (spiral capacitance issue)
+   * - H15
+     - Equation 2 is exact for one section only (12 to 33 % off on a
+       sectioned model).
+     - medium
+     - The equation 2 check runs on a one-section instance.
+     - ``tests/test_spiral_model.py``
+     - open (spiral capacitance issue)
+   * - H16
+     - The ladder shares the two-dimensional solve, so a solver error of 2
+       passes.
+     - medium
+     - The solver is held on its own to closed forms and to kpex on drawn
+       bars.
+     - the solver's tests
+     - open (spiral capacitance issue)
+   * - H17
+     - A self-resonance rule of 1.3 times the band top leaves no legal
+       spiral near 1.0 to 1.24 nH.
+     - medium
+     - The rule is 1.1 times (44 GHz), and the sizing holds its margin with
+       each spiral's capacitance at 0.8 and 1.2 times.
+     - a chooser asked under the rule refuses with a clear message
+     - open (spiral capacitance issue, sizing issue)
+   * - H18
+     - An Rs written with ngspice's ``hertz`` reads 1 Ohm in a transient
+       and 31 Ohm after an .ac run in the same deck.
+     - medium
+     - A fixed R-L ladder for Rs over frequency.
+     - Re(Z) from a small-signal transient against .ac within 3 %
+     - open (spiral capacitance issue)

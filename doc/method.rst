@@ -512,7 +512,160 @@ substrate network carries it instead. ``make cap-report`` compares each
 cell's extraction with the capacitance that Magic finds, in the extraction
 report.
 
-3 Lumped Wilkinson divider
+3 Testbenches and measurements
+==============================
+
+3.1 Benches
+-----------
+
+The benches of spdt_ka are plain ngspice decks under ``benches/spdt_ka/``.
+signoff runs each of them on the project's extraction at the three corners
+of the specification and at -40, 27 and 125 C, and a post script of
+``abirs`` reads what the deck wrote into its run folder and prints the
+figures. ``abirs bench NAME`` runs the same deck and post script outside
+signoff at one corner and temperature, and ``--param`` changes a ``.param``
+of the deck. The benches and their figures are listed in the following
+table.
+
+=========== ===================== ===============================================
+Bench       Figure                Definition
+=========== ===================== ===============================================
+sp_through  il_30g_db, il_33g_db  -20 log10 abs(S21) at 30 and 33 GHz, antenna
+                                  arm on
+sp_through  rl_in_db              least -20 log10 abs(S11) from 26.5 to 40 GHz,
+                                  antenna arm on
+sp_isolate  iso_db                least -20 log10 abs(S21) from 26.5 to 40 GHz,
+                                  load arm on
+sp_isolate  rl_in_db              least -20 log10 abs(S11) from 26.5 to 40 GHz,
+                                  load arm on
+p1db        p1db_in_dbm           available input power at which the gain at
+                                  30 GHz has dropped 1 dB from its value at
+                                  -10 dBm, antenna arm on
+p1db        gain_ss_db            available gain at -10 dBm, 30 GHz
+switching   t_on_ns, t_off_ns     10 to 90 % of the ant envelope after the
+                                  control step that turns the antenna arm on,
+                                  and after the one that turns it off
+switching   t_switch_ns           the larger of t_on_ns and t_off_ns
+=========== ===================== ===============================================
+
+The controls are DC sources at 0 V and vdd, and the load arm ends in its own
+on-chip resistor. The extraction holds each isolated well as two junction
+capacitors and no isolbox model, so every body sits at exactly 0 V and no
+bench of the operating point is written; a deck that holds the isolbox model
+sets the nodesets of section 2.2 and checks them with ``abirs.bias``. The
+transient decks use ngspice's KLU solver, which ran a 10-period transient of
+the extraction in 8.3 s against 41 s with the default solver and gave the
+same waveform.
+
+3.2 S-parameters
+----------------
+
+sp_through and sp_isolate run ngspice's .sp analysis with 50 Ohm ports on
+rfin (port 1) and ant (port 2) from 26.5 to 40 GHz in 0.5 GHz steps, and
+write S11, S21, S12 and S22 with ``wrdata``. ``abirs.rf`` reads them,
+writes a version 1 Touchstone file (``spdt_ka_through.s2p``,
+``spdt_ka_isolate.s2p``, GHz, real and imaginary parts, 50 Ohm) into the
+run folder and prints the figures. A loss at a frequency takes the sweep
+point within 1 Hz of it, and a least over the band needs a sweep that
+reaches both band edges; otherwise the script fails. ``tests/test_rf.py``
+holds every figure against scikit-rf on the same ngspice output of a
+lumped two-port within 0.01 dB, and ``tests/test_bench.py`` holds
+sp_through on a series resistor between the ports against the hand figures
+20 log10(1 + R / 100) and 20 log10((R + 100) / R).
+
+3.3 Input P1dB
+--------------
+
+A 50 Ohm source at 30 GHz drives rfin, and ant is loaded by 50 Ohm. Each
+power point is a transient of its own from the operating point, 24 carrier
+periods long at 32 time steps a period. The first point, at -10 dBm, gives
+the small-signal gain. The sweep then starts at 4 dBm, 4 dB under the
+specification's limit, and steps 2 dB until the gain has dropped 0.5 dB.
+From there each step goes to the 1 dB point extrapolated from the last two
+points, rounded to 0.5 dB, until a point lies past 1 dB, and the sweep
+walks back 0.5 dB at a time until two points 0.5 dB apart straddle 1 dB of
+compression. On the first layout this takes 8 to 10 points.
+
+``abirs.post.p1db`` fits DC and the first five harmonics of the carrier by
+least squares to ngspice's own time points over the last 8 periods of each
+point, at rfin's source (v(src), the open voltage behind 50 Ohm) and at ant.
+The available power is the source amplitude squared over 8 times 50 Ohm and
+the delivered power the ant amplitude squared over 2 times 50 Ohm. P1dB is
+interpolated linearly in dB between the first two neighbouring points that
+straddle 1 dB of compression. The script fails when no point compresses by
+1 dB, when the first point after -10 dBm is already past 1 dB, when the two
+points are more than 0.5 dB apart, and when a point's gain moves by more
+than 0.1 dB between the last two windows of 8 periods. ``tests/test_p1db.py``
+holds the result on a tanh limiter against its compression point found by
+a fine quadrature of the fundamental within 0.1 dB.
+
+3.4 Switching time
+------------------
+
+A -10 dBm carrier at 30 GHz drives rfin through 50 Ohm, and ant is loaded by
+50 Ohm. The run starts with the load arm on, ctrl steps up at 0.8 ns and
+down at 3.8 ns with ctrl_b opposite and 10 ps edges, and the run ends at
+6.8 ns with a time step of 1/32 of a carrier period. ``abirs.post.switching``
+takes the envelope as the carrier amplitude of each whole period (the same
+least-squares fit as above, placed at the period's centre) and finds the two
+control steps where ctrl crosses half its swing. The settled levels are the
+means over the last 20 periods before the rising step, before the falling
+step and before the end of the run. Each edge is the time from 10 % to
+90 % of the move between its two levels, linear between period centres,
+starting from the last period before its step. The script fails when the
+control does not rise and then fall exactly once, when the on level is not
+at least half again above the off levels (swing under half the on level),
+and when a level moves more than 1 % of the swing between the two halves
+of its 20 periods, which is how an unsettled window shows.
+
+``tests/test_switching.py`` holds the edges of an analytic RC envelope
+(10 to 90 % = 2.197 tau) within 2 %, with the two time constants swapped in
+a second case so that turn-on and turn-off cannot be mixed up. One value a
+carrier period limits the resolution: an edge of under about seven periods
+reads long (2.8 % at tau = 0.1 ns, a 0.22 ns edge), a case kept in the tests
+as a listed miss. The edges of spdt_ka are ten periods or more.
+
+3.5 Bench windows
+-----------------
+
+The floating gates and bodies settle through 5 kOhm. RG with the gate
+capacitance of M1 (about 90 fF) gives a time constant near 0.45 ns, so the
+switching window holds each state for 3 ns, about six time constants. A hold
+of 1.5 ns failed the settling test (the on level still moved 0.9 mV over its
+last 20 periods), and a hold of 2 ns read both edges 1.5 % short. The P1dB
+points hold their controls still, so only the tanks ring up (2Q/omega, about
+3 carrier periods for a Q near 10) and the gates and bodies shift slowly
+under the swing. Each point therefore waits 16 periods and takes the
+carrier over the next 8. On a 300-period point at 15 dBm (tt, 27 C) the gain
+over periods 17 to 24 was 0.010 dB above that over periods 293 to 300, and
+over periods 9 to 16 0.027 dB above it.
+
+Each short window was held once against a long run on the extraction of the
+committed design, at tt and 27 C and at ff and 125 C, with ``abirs bench``
+(the long P1dB as single points around 1 dB of compression, with the
+power fixed and the deck's window set by ``--param periods=300 --param
+steps=64``). The results are listed in the following table.
+
+==================== ============================ ============ ============ ==========
+Figure               Long window                  tt, 27 C     ff, 125 C    Limit
+==================== ============================ ============ ============ ==========
+P1dB, short (dBm)    24 periods at 1/32 period    14.527       13.387
+P1dB, long (dBm)     300 periods at 1/64 period   14.485       13.325
+difference (dB)                                   +0.042       +0.062       0.1
+t_on, short (ns)     0.8, 3.8, 6.8 ns at 1/32     0.33363      0.40460
+t_on, long (ns)      1, 5, 9 ns at 0.5 ps         0.33425      0.40499
+difference                                        -0.19 %      -0.10 %      2 %
+t_off, short (ns)                                 0.28765      0.38545
+t_off, long (ns)                                  0.28809      0.38552
+difference                                        -0.15 %      -0.02 %      2 %
+==================== ============================ ============ ============ ==========
+
+The short P1dB window reads 0.04 to 0.06 dB high, because its small-signal
+point and its points near 1 dB are not equally settled. A time step of 1/64
+period gave the same P1dB within 0.008 dB at both points, and the switching
+edges moved under 0.1 % between steps of 0.5 ps and 1/32 period.
+
+4 Lumped Wilkinson divider
 ==========================
 
 Each quarter-wave line of the divider is replaced by a series inductance L

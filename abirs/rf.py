@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# rf.py   S-parameters from ngspice, Touchstone and band figures
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BAND_GHZ     = (26.5, 40.0)
+LOSS_AT_GHZ  = (30.0, 33.0)
+Z0_OHM       = 50.0
+GRID_TOL_HZ  = 1.0           # a frequency on the grid within this
+VECTORS      = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
+
+
+class RFError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class TwoPort:
+    """S-parameters on a frequency grid; s has shape (points, 2, 2)."""
+    freq: np.ndarray
+    s: np.ndarray
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+# wrdata writes, for each complex vector, its scale followed by the real and
+# imaginary parts, so one row holds four (f, re, im) triples in the order of
+# VECTORS.
+
+def read_wrdata(path: Path) -> TwoPort:
+    path = Path(path)
+    if not path.is_file():
+        raise RFError(f"S-parameter data missing: {path}")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace")
+                                  .splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError as error:
+            raise RFError(f"{path}:{number}: unparsed line: "
+                          f"{line.strip()[:60]}") from error
+        if len(values) != 3 * len(VECTORS):
+            raise RFError(f"{path}:{number}: {len(values)} columns, "
+                          f"expected {3 * len(VECTORS)}")
+        if not all(math.isfinite(value) for value in values):
+            raise RFError(f"{path}:{number}: value is not a number")
+        rows.append(values)
+    if not rows:
+        raise RFError(f"{path}: no data")
+    table = np.array(rows)
+    freq = table[:, 0]
+    for index in range(1, len(VECTORS)):
+        if not np.allclose(table[:, 3 * index], freq, rtol=0, atol=1e-3):
+            raise RFError(f"{path}: vectors on different frequencies")
+    if np.any(np.diff(freq) <= 0):
+        raise RFError(f"{path}: frequencies not increasing")
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    for index, name in enumerate(VECTORS):
+        row, column = int(name[2]) - 1, int(name[4]) - 1
+        s[:, row, column] = table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2]
+    return TwoPort(freq, s)
+
+
+# ----------------------------------------------------------------------------
+# Touchstone
+# ----------------------------------------------------------------------------
+
+def write_touchstone(path: Path, network: TwoPort, comment: str) -> None:
+    """Version 1 .s2p, GHz, real and imaginary, 50 Ohm."""
+    lines = [f"! {comment}", f"# GHz S RI R {Z0_OHM:g}"]
+    for freq, s in zip(network.freq, network.s):
+        values = [s[0, 0], s[1, 0], s[0, 1], s[1, 1]]
+        lines.append(f"{freq / 1e9:.6f} " + " ".join(
+            f"{value.real:.9e} {value.imag:.9e}" for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def db_loss(values: np.ndarray) -> np.ndarray:
+    """-20 log10 |S|; a zero S is refused."""
+    magnitude = np.abs(values)
+    if np.any(magnitude <= 0):
+        raise RFError("S-parameter of zero magnitude")
+    return -20 * np.log10(magnitude)
+
+
+def loss_at(network: TwoPort, row: int, column: int, ghz: float) -> float:
+    """-20 log10 |S(row, column)| at a frequency of the grid."""
+    index = np.flatnonzero(np.abs(network.freq - ghz * 1e9) <= GRID_TOL_HZ)
+    if len(index) != 1:
+        raise RFError(f"{ghz:g} GHz is not a point of the sweep")
+    return float(db_loss(network.s[index, row, column])[0])
+
+
+def least_over_band(network: TwoPort, row: int, column: int,
+                    band_ghz: tuple[float, float] = BAND_GHZ
+                    ) -> tuple[float, float]:
+    """Least -20 log10 |S(row, column)| over the band and its frequency
+    (GHz). The sweep must reach both band edges."""
+    low, high = (edge * 1e9 for edge in band_ghz)
+    freq = network.freq
+    if freq[0] > low + GRID_TOL_HZ or freq[-1] < high - GRID_TOL_HZ:
+        raise RFError(f"sweep {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz "
+                      f"does not cover {band_ghz[0]:g} to {band_ghz[1]:g} GHz")
+    inside = (freq >= low - GRID_TOL_HZ) & (freq <= high + GRID_TOL_HZ)
+    losses = db_loss(network.s[inside, row, column])
+    index = int(np.argmin(losses))
+    return float(losses[index]), float(freq[inside][index] / 1e9)
+
+
+def figures(network: TwoPort, state: str) -> dict[str, float]:
+    """The printed figures of one state of the switch."""
+    if state == "through":
+        found = {f"il_{ghz:g}g_db": loss_at(network, 1, 0, ghz)
+                 for ghz in LOSS_AT_GHZ}
+    elif state == "isolate":
+        found = {"iso_db": least_over_band(network, 1, 0)[0]}
+    else:
+        raise RFError(f"unknown state {state!r}")
+    found["rl_in_db"] = least_over_band(network, 0, 0)[0]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------------
+
+def measure(folder: Path, state: str) -> dict[str, float]:
+    """Figures of one sp bench run; writes its Touchstone file beside it."""
+    bench = f"sp_{state}"
+    network = read_wrdata(Path(folder) / f"{bench}.dat")
+    found = figures(network, state)
+    write_touchstone(Path(folder) / f"spdt_ka_{state}.s2p", network,
+                     f"spdt_ka {bench}, written by abirs.rf")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m abirs.rf",
+        description="Band figures and Touchstone file of an sp bench run.")
+    parser.add_argument("state", choices=("through", "isolate"))
+    parser.add_argument("--folder", type=Path,
+                        default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if arguments.folder is None:
+        print("abirs.rf: no run folder (give --folder or set SIGNOFF_DIR)",
+              file=sys.stderr)
+        return 2
+    try:
+        found = measure(arguments.folder, arguments.state)
+    except RFError as error:
+        print(f"abirs.rf: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+p1db: spdt_ka input P1dB at 30 GHz, antenna arm on
+* ----------------------------------------------------------------------------
+* p1db.sp   transient power sweep at 30 GHz
+* ----------------------------------------------------------------------------
+* A 50 Ohm source drives rfin and ant is loaded by 50 Ohm. Each point is
+* a transient of 24 carrier periods from the operating point, written to
+* p1db_N.dat, and its carrier is taken over the last 8. The first point,
+* at -10 dBm, gives the small-signal gain, and the sweep then starts 4 dB
+* under the specification's 8 dBm. The power steps 2 dB until the gain has
+* dropped 0.5 dB. Each later step goes to the 1 dB point extrapolated
+* from the last two points, rounded to 0.5 dB and between 0.5 and 4 dB,
+* until a point lies past 1 dB. The sweep then walks back 0.5 dB at a time
+* until two points 0.5 dB apart straddle 1 dB of compression, and it never
+* goes past 24 dBm. The gain computed here only steers the sweep;
+* abirs.post.p1db fits the carrier on ngspice's own time points and prints
+* the figure.
+
+* controls
+Vctl   ctrl   0 {vdd}
+Vctlb  ctrl_b 0 0
+Vdd    vdd    0 {vdd}
+
+* source and load
+Vsrc   src    0 dc 0 sin(0 0.2 30e9)
+Rsrc   src    rfin 50
+Rant   ant    0    50
+
+Xdut rfin ant ctrl ctrl_b vdd 0 spdt_ka
+
+* window: carrier periods a point, time steps a period
+.param periods = 24  steps = 32
+.csparam periods = {periods}
+.csparam steps = {steps}
+
+.options klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(src) v(ant)
+
+* sweep settings
+let freq      = 30e9
+let tstep     = 1/(steps*freq)
+let tstop     = periods/freq
+let window    = 8*steps
+let pav_small = -10
+let pav_start = 4
+let pav_top   = 24
+let most      = 20
+
+* Sweep state, defined before the first analysis: a vector first set
+* inside the loop belongs to that run's plot and is gone after the next.
+let pav   = pav_small
+let count = 0
+let above = 99
+let below = -99
+let done  = 0
+let small = 0
+let gain  = 0
+let drop  = 0
+let before_pav  = pav_small
+let before_drop = 0
+let slope = 0
+let jump  = 0
+
+while done = 0
+  let amp = sqrt(8*50*1e-3*10^(pav/10))
+  alter @vsrc[sin] = [ 0 $&amp $&freq ]
+  tran $&tstep $&tstop 0 $&tstep
+  set pointfile = p1db_{$&count}.dat
+  wrdata $pointfile v(src) v(ant)
+
+  * gain over the last window, evenly resampled
+  linearize v(ant)
+  let last  = length(time) - 1
+  let part  = v(ant)[last - window + 1, last]
+  let at    = time[last - window + 1, last]
+  let re    = 2*mean(part*cos(2*pi*freq*at))
+  let im    = 2*mean(part*sin(2*pi*freq*at))
+  let gain  = 10*log10(((re^2 + im^2)/100)/(1e-3*10^(pav/10)))
+
+  if count = 0
+    let small = gain
+    let pav   = pav_start
+  else
+    let drop = small - gain
+    if drop > 1
+      let above = pav
+    else
+      let below = pav
+    end
+
+    * next power
+    if above = 99
+      if pav >= pav_top
+        let done = 1
+      end
+      if drop < 0.5
+        let jump = 2
+      else
+        let slope = (drop - before_drop)/(pav - before_pav)
+        let jump  = 0.5
+        if slope > 0
+          let jump = 0.5*floor((1 - drop)/slope/0.5 + 0.5)
+        end
+        if jump < 0.5
+          let jump = 0.5
+        end
+        if jump > 4
+          let jump = 4
+        end
+      end
+      let before_pav  = pav
+      let before_drop = drop
+      let pav = pav + jump
+      if pav > pav_top
+        let pav = pav_top
+      end
+    else
+      if below = -99
+        let pav = pav - 2
+        if pav <= pav_small
+          let done = 1
+        end
+      else
+        if above - below > 0.51
+          let pav = above - 0.5
+        else
+          let done = 1
+        end
+      end
+    end
+  end
+
+  let count = count + 1
+  if count >= most
+    let done = 1
+  end
+end
+.endc
+.end
