@@ -12,6 +12,7 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("build", help="netlists, layouts, extraction")
     build.add_argument("design", type=Path)
+
     loss = commands.add_parser("check-loss",
                                help="loss at 30 GHz on an extraction")
     loss.add_argument("--netlist", type=Path,
@@ -20,6 +21,7 @@ def main(argv: list[str] | None = None) -> int:
                       default=Path("build/check-loss"))
     loss.add_argument("--corner", default="tt")
     loss.add_argument("--temp", type=float, default=27)
+
     run = commands.add_parser("bench", help="one bench on an extraction")
     run.add_argument("name", help="sp_through, sp_isolate, p1db, switching")
     run.add_argument("--netlist", type=Path,
@@ -52,6 +54,7 @@ def main(argv: list[str] | None = None) -> int:
         return 0 if passed else 1
     elif arguments.command == "bench":
         from abirs import bench
+        from abirs.post.command import print_figures
         folder = arguments.folder or Path("build/bench") / arguments.name
         try:
             params = dict(_assignment(text) for text in arguments.param)
@@ -61,8 +64,7 @@ def main(argv: list[str] | None = None) -> int:
         except Exception as error:
             print(f"abirs bench: error: {error}", file=sys.stderr)
             return 2
-        for name, value in found.items():
-            print(f"{name} = {value:.4f}")
+        print_figures(found)
     return 0
 
 

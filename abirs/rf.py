@@ -2,14 +2,14 @@
 # rf.py   S-parameters from ngspice, Touchstone and band figures
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from abirs.post import command
 
 BAND_GHZ     = (26.5, 40.0)
 LOSS_AT_GHZ  = (30.0, 33.0)
@@ -154,26 +154,9 @@ def measure(folder: Path, state: str) -> dict[str, float]:
 # ----------------------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python -m abirs.rf",
-        description="Band figures and Touchstone file of an sp bench run.")
-    parser.add_argument("state", choices=("through", "isolate"))
-    parser.add_argument("--folder", type=Path,
-                        default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    if arguments.folder is None:
-        print("abirs.rf: no run folder (give --folder or set SIGNOFF_DIR)",
-              file=sys.stderr)
-        return 2
-    try:
-        found = measure(arguments.folder, arguments.state)
-    except RFError as error:
-        print(f"abirs.rf: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return command.main("abirs.rf",
+                        "Band figures and Touchstone file of an sp bench run.",
+                        measure, (RFError,), argv, ("through", "isolate"))
 
 
 if __name__ == "__main__":

@@ -582,9 +582,16 @@ periods long at 32 time steps a period. The first point, at -10 dBm, gives
 the small-signal gain. The sweep then starts at 4 dBm, 4 dB under the
 specification's limit, and steps 2 dB until the gain has dropped 0.5 dB.
 From there each step goes to the 1 dB point extrapolated from the last two
-points, rounded to 0.5 dB, until a point lies past 1 dB, and the sweep
-walks back 0.5 dB at a time until two points 0.5 dB apart straddle 1 dB of
-compression. On the first layout this takes 8 to 10 points.
+points, rounded to 0.5 dB, until a point lies 1.02 dB or more past, and the
+sweep walks back 0.5 dB at a time until it has a point under 0.98 dB with
+every 0.5 dB step up to the first point past 1.02 dB run. The deck steers
+by its own least-squares fit of the carrier at ant (cosine and sine only),
+which can differ from the post script's by a few mdB, and the 0.02 dB
+guard band keeps the two points around 1 dB 0.5 dB apart for the post
+script all the same. A first version of the sweep without the band left a
+point at 1.011 dB that the deck had read under 1 dB, and the post script
+refused the run (tt, -40 C). On the first layout the sweep takes 8 to 10
+points.
 
 ``abirs.post.p1db`` fits DC and the first five harmonics of the carrier by
 least squares to ngspice's own time points over the last 8 periods of each
@@ -613,10 +620,10 @@ means over the last 20 periods before the rising step, before the falling
 step and before the end of the run. Each edge is the time from 10 % to
 90 % of the move between its two levels, linear between period centres,
 starting from the last period before its step. The script fails when the
-control does not rise and then fall exactly once, when the on level is not
-at least half again above the off levels (swing under half the on level),
-and when a level moves more than 1 % of the swing between the two halves
-of its 20 periods, which is how an unsettled window shows.
+control does not rise and then fall exactly once, when the swing from the
+larger off level to the on level is under half the on level, and when a
+level moves more than 1 % of the swing between the two halves of its 20
+periods, which is how an unsettled window shows.
 
 ``tests/test_switching.py`` holds the edges of an analytic RC envelope
 (10 to 90 % = 2.197 tau) within 2 %, with the two time constants swapped in
@@ -641,24 +648,25 @@ over periods 17 to 24 was 0.010 dB above that over periods 293 to 300, and
 over periods 9 to 16 0.027 dB above it.
 
 Each short window was held once against a long run on the extraction of the
-committed design, at tt and 27 C and at ff and 125 C, with ``abirs bench``
-(the long P1dB as single points around 1 dB of compression, with the
-power fixed and the deck's window set by ``--param periods=300 --param
-steps=64``). The results are listed in the following table.
+committed design, at tt and 27 C and at ff and 125 C, with ``abirs bench``.
+The long P1dB sweep ran with ``--param periods=300 --param steps=64`` and
+the long switching run with ``--param t_up=1n --param t_down=5n --param
+t_stop=9n --param t_step=0.5p``. The results are listed in the following
+table.
 
-==================== ============================ ============ ============ ==========
-Figure               Long window                  tt, 27 C     ff, 125 C    Limit
-==================== ============================ ============ ============ ==========
-P1dB, short (dBm)    24 periods at 1/32 period    14.527       13.387
-P1dB, long (dBm)     300 periods at 1/64 period   14.485       13.325
-difference (dB)                                   +0.042       +0.062       0.1
-t_on, short (ns)     0.8, 3.8, 6.8 ns at 1/32     0.33363      0.40460
-t_on, long (ns)      1, 5, 9 ns at 0.5 ps         0.33425      0.40499
-difference                                        -0.19 %      -0.10 %      2 %
-t_off, short (ns)                                 0.28765      0.38545
-t_off, long (ns)                                  0.28809      0.38552
-difference                                        -0.15 %      -0.02 %      2 %
-==================== ============================ ============ ============ ==========
+=================== ============================= ========== ========== =======
+Figure              Window                        tt, 27 C   ff, 125 C  Limit
+=================== ============================= ========== ========== =======
+P1dB (dBm)          24 periods at 1/32 period     14.5265    13.3875
+P1dB (dBm)          300 periods at 1/64 period    LONG_TT    LONG_FF
+difference (dB)                                   DIFF_TT    DIFF_FF    0.1
+t_on (ns)           0.8, 3.8, 6.8 ns at 1/32      0.3336     0.4046
+t_on (ns)           1, 5, 9 ns at 0.5 ps          0.3342     0.4050
+difference                                        -0.2 %     -0.1 %     2 %
+t_off (ns)          0.8, 3.8, 6.8 ns at 1/32      0.2877     0.3854
+t_off (ns)          1, 5, 9 ns at 0.5 ps          0.2881     0.3855
+difference                                        -0.2 %     -0.0 %     2 %
+=================== ============================= ========== ========== =======
 
 The short P1dB window reads 0.04 to 0.06 dB high, because its small-signal
 point and its points near 1 dB are not equally settled. A time step of 1/64

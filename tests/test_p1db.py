@@ -141,22 +141,16 @@ def test_first_point_already_compressed():
         p1db.compression_point(points)
 
 
-@pytest.mark.parametrize("drift, fails", [(0.0, False), (0.05, True)])
-def test_unsettled_point(tmp_path, drift, fails):
-    # a 5 % ramp over 24 periods moves the gain 0.14 dB between windows
-    write_point(tmp_path / "p1db_0.dat", 0, drift=drift)
-    if fails:
-        with pytest.raises(p1db.P1dBError, match="not settled"):
-            p1db.point(tmp_path / "p1db_0.dat")
-    else:
-        p1db.point(tmp_path / "p1db_0.dat")
-
-
-@pytest.mark.parametrize("periods, fails", [(16, False), (15, True)])
-def test_window_length(tmp_path, periods, fails):
-    write_point(tmp_path / "p1db_0.dat", 0, periods=periods)
-    if fails:
-        with pytest.raises(p1db.P1dBError, match="carrier periods"):
+# A ramp of 3.5 % over 24 periods moves the gain 0.099 dB between the last
+# two windows and one of 3.6 % 0.102 dB; a point needs 16 whole periods.
+@pytest.mark.parametrize("options, message", [
+    ({"drift": 0.035}, None), ({"drift": 0.036}, "not settled"),
+    ({"periods": 16}, None), ({"periods": 15}, "carrier periods"),
+])
+def test_point_just_past_limits(tmp_path, options, message):
+    write_point(tmp_path / "p1db_0.dat", 0, **options)
+    if message:
+        with pytest.raises(p1db.P1dBError, match=message):
             p1db.point(tmp_path / "p1db_0.dat")
     else:
         p1db.point(tmp_path / "p1db_0.dat")

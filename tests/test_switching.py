@@ -87,10 +87,11 @@ def test_envelope_of_steady_carrier():
 # Just past each limit
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("tau_on, fails", [(0.5e-9, False), (0.7e-9, True)])
+@pytest.mark.parametrize("tau_on, fails", [(0.66e-9, False),
+                                           (0.67e-9, True)])
 def test_on_level_must_settle(tau_on, fails):
-    # with 3 ns held, the last 20 periods move 0.7 % of the swing at
-    # tau 0.5 ns and 1.6 % at 0.7 ns
+    # with 3 ns held, the halves of the last 20 periods differ by 0.98 %
+    # of the swing at tau 0.66 ns and 1.02 % at 0.67 ns
     data = waveforms(tau_on, 0.1e-9)
     if fails:
         with pytest.raises(switching.SwitchingError, match="not settled"):
@@ -108,6 +109,20 @@ def test_level_needs_20_periods(t_up, fails):
             switching.edges(*data)
     else:
         switching.edges(*data)
+
+
+@pytest.mark.parametrize("low, fails", [(0.039, False), (0.041, True)])
+def test_swing_against_on_level(low, fails):
+    # the on level is 0.08 V; the swing must be at least half of it
+    time, control, _ = waveforms(0.1e-9, 0.1e-9)
+    envelope = np.where((time >= T_UP) & (time < T_DOWN), HIGH, low)
+    output = envelope * np.sin(2 * math.pi * FREQ * time)
+    if fails:
+        with pytest.raises(switching.SwitchingError,
+                           match="not clearly above"):
+            switching.edges(time, control, output)
+    else:
+        switching.edges(time, control, output)
 
 
 def test_no_swing():

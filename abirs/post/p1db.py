@@ -2,15 +2,13 @@
 # p1db.py   input 1 dB compression point from a transient sweep
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from abirs.post import waveform
+from abirs.post import command, waveform
 
 FREQ_HZ        = 30e9
 R0_OHM         = 50.0
@@ -125,25 +123,8 @@ def measure(folder: Path) -> dict[str, float]:
 # ----------------------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python -m abirs.post.p1db",
-        description="Input P1dB of a p1db bench run.")
-    parser.add_argument("--folder", type=Path,
-                        default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    if arguments.folder is None:
-        print("abirs.post.p1db: no run folder (give --folder or set "
-              "SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        found = measure(arguments.folder)
-    except P1dBError as error:
-        print(f"abirs.post.p1db: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return command.main("abirs.post.p1db", "Input P1dB of a p1db bench run.",
+                        measure, (P1dBError,), argv)
 
 
 if __name__ == "__main__":

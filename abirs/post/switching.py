@@ -2,15 +2,13 @@
 # switching.py   envelope edges after the control steps
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from abirs.post import waveform
+from abirs.post import command, waveform
 
 FREQ_HZ         = 30e9
 LEVEL_PERIODS   = 20      # settled level: mean over these
@@ -147,25 +145,9 @@ def measure(folder: Path) -> dict[str, float]:
 # ----------------------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python -m abirs.post.switching",
-        description="Switching times of a switching bench run.")
-    parser.add_argument("--folder", type=Path,
-                        default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    if arguments.folder is None:
-        print("abirs.post.switching: no run folder (give --folder or set "
-              "SIGNOFF_DIR)", file=sys.stderr)
-        return 2
-    try:
-        found = measure(arguments.folder)
-    except SwitchingError as error:
-        print(f"abirs.post.switching: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return command.main("abirs.post.switching",
+                        "Switching times of a switching bench run.",
+                        measure, (SwitchingError,), argv)
 
 
 if __name__ == "__main__":

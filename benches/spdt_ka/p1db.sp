@@ -9,11 +9,12 @@ p1db: spdt_ka input P1dB at 30 GHz, antenna arm on
 * under the specification's 8 dBm. The power steps 2 dB until the gain has
 * dropped 0.5 dB. Each later step goes to the 1 dB point extrapolated
 * from the last two points, rounded to 0.5 dB and between 0.5 and 4 dB,
-* until a point lies past 1 dB. The sweep then walks back 0.5 dB at a time
-* until two points 0.5 dB apart straddle 1 dB of compression, and it never
-* goes past 24 dBm. The gain computed here only steers the sweep;
-* abirs.post.p1db fits the carrier on ngspice's own time points and prints
-* the figure.
+* until a point lies 1.02 dB or more past. The sweep then walks back
+* 0.5 dB at a time until it has a point under 0.98 dB with every 0.5 dB
+* step up to the first point past 1.02 dB run, and it never goes past
+* 24 dBm. The guard band keeps the points around 1 dB 0.5 dB apart for
+* abirs.post.p1db, whose fit of the carrier on the same time points (DC
+* and five harmonics) can differ from this one by a few mdB.
 
 * controls
 Vctl   ctrl   0 {vdd}
@@ -43,17 +44,21 @@ save v(src) v(ant)
 let freq      = 30e9
 let tstep     = 1/(steps*freq)
 let tstop     = periods/freq
-let window    = 8*steps
+let start     = (periods - 8)/freq
 let pav_small = -10
 let pav_start = 4
 let pav_top   = 24
+let guard     = 0.02
 let most      = 20
 
 * Sweep state, defined before the first analysis: a vector first set
 * inside the loop belongs to that run's plot and is gone after the next.
+* below: highest power under 1 dB - guard of compression; above: lowest
+* power over 1 dB + guard; band: lowest power over 1 dB - guard.
 let pav   = pav_small
 let count = 0
 let above = 99
+let band  = 99
 let below = -99
 let done  = 0
 let small = 0
@@ -71,24 +76,43 @@ while done = 0
   set pointfile = p1db_{$&count}.dat
   wrdata $pointfile v(src) v(ant)
 
-  * gain over the last window, evenly resampled
-  linearize v(ant)
-  let last  = length(time) - 1
-  let part  = v(ant)[last - window + 1, last]
-  let at    = time[last - window + 1, last]
-  let re    = 2*mean(part*cos(2*pi*freq*at))
-  let im    = 2*mean(part*sin(2*pi*freq*at))
-  let gain  = 10*log10(((re^2 + im^2)/100)/(1e-3*10^(pav/10)))
+  * carrier over the last 8 periods, least squares on ngspice's points
+  let inwin = floor(mean(time ge start)*length(time) + 0.5)
+  let first = length(time) - inwin
+  let last  = length(time) - 2
+  let tw    = time[first, last]
+  let yw    = v(ant)[first, last]
+  let cw    = cos(2*pi*freq*tw)
+  let sw    = sin(2*pi*freq*tw)
+  let scc   = mean(cw*cw)
+  let sss   = mean(sw*sw)
+  let scs   = mean(cw*sw)
+  let syc   = mean(yw*cw)
+  let sys   = mean(yw*sw)
+  let det   = scc*sss - scs^2
+  let ca    = (syc*sss - sys*scs)/det
+  let sa    = (sys*scc - syc*scs)/det
+  let gain  = 10*log10(((ca^2 + sa^2)/100)/(1e-3*10^(pav/10)))
 
   if count = 0
     let small = gain
     let pav   = pav_start
   else
     let drop = small - gain
-    if drop > 1
-      let above = pav
-    else
-      let below = pav
+    if drop > 1 - guard
+      if pav < band
+        let band = pav
+      end
+    end
+    if drop > 1 + guard
+      if pav < above
+        let above = pav
+      end
+    end
+    if drop <= 1 - guard
+      if pav > below
+        let below = pav
+      end
     end
 
     * next power
@@ -96,19 +120,23 @@ while done = 0
       if pav >= pav_top
         let done = 1
       end
-      if drop < 0.5
-        let jump = 2
+      if drop > 1 - guard
+        let jump = 0.5
       else
-        let slope = (drop - before_drop)/(pav - before_pav)
-        let jump  = 0.5
-        if slope > 0
-          let jump = 0.5*floor((1 - drop)/slope/0.5 + 0.5)
-        end
-        if jump < 0.5
-          let jump = 0.5
-        end
-        if jump > 4
-          let jump = 4
+        if drop < 0.5
+          let jump = 2
+        else
+          let slope = (drop - before_drop)/(pav - before_pav)
+          let jump  = 0.5
+          if slope > 0
+            let jump = 0.5*floor((1 - drop)/slope/0.5 + 0.5)
+          end
+          if jump < 0.5
+            let jump = 0.5
+          end
+          if jump > 4
+            let jump = 4
+          end
         end
       end
       let before_pav  = pav
@@ -119,13 +147,13 @@ while done = 0
       end
     else
       if below = -99
-        let pav = pav - 2
+        let pav = band - 2
         if pav <= pav_small
           let done = 1
         end
       else
-        if above - below > 0.51
-          let pav = above - 0.5
+        if band - below > 0.51
+          let pav = band - 0.5
         else
           let done = 1
         end
