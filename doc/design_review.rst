@@ -270,7 +270,7 @@ requirements, the plan, the layout document and the generator, ran ngspice
 .ac on the extraction at tt 27 C, ss -40 and 125 C and ff -40 and 125 C, and
 estimated the strap and ground-path effects on a reduced lumped model of the
 schematic with the extracted node capacitances. The benches of the
-specification do not exist yet, so its figures are its own runs, not the
+specification did not exist then, so its figures are its own runs, not the
 project's. Its findings are listed in the following table.
 
 .. list-table::

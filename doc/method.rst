@@ -553,9 +553,10 @@ on-chip resistor. The extraction holds each isolated well as two junction
 capacitors and no isolbox model, so every body sits at exactly 0 V and no
 bench of the operating point is written; a deck that holds the isolbox model
 sets the nodesets of section 2.2 and checks them with ``abirs.bias``. The
-transient decks use ngspice's KLU solver, which ran a 10-period transient of
-the extraction in 8.3 s against 41 s with the default solver and gave the
-same waveform.
+transient decks use ngspice's KLU solver. A 10-period transient of the
+extraction at 64 steps a period (tt, 27 C, one thread) took 8.3 s with KLU
+against 41 s with the default solver, and v(ant) at its last point agreed
+to seven digits.
 
 3.2 S-parameters
 ----------------
@@ -643,9 +644,9 @@ last 20 periods), and a hold of 2 ns read both edges 1.5 % short. The P1dB
 points hold their controls still, so only the tanks ring up (2Q/omega, about
 3 carrier periods for a Q near 10) and the gates and bodies shift slowly
 under the swing. Each point therefore waits 16 periods and takes the
-carrier over the next 8. On a 300-period point at 15 dBm (tt, 27 C) the gain
-over periods 17 to 24 was 0.010 dB above that over periods 293 to 300, and
-over periods 9 to 16 0.027 dB above it.
+carrier over the next 8. At the 15 dBm point of the long sweep below (tt,
+27 C) the gain over periods 17 to 24 was 0.010 dB above that over periods
+293 to 300, and over periods 9 to 16 0.027 dB above it.
 
 Each short window was held once against a long run on the extraction of the
 committed design, at tt and 27 C and at ff and 125 C, with ``abirs bench``.
@@ -658,8 +659,8 @@ table.
 Figure              Window                        tt, 27 C   ff, 125 C  Limit
 =================== ============================= ========== ========== =======
 P1dB (dBm)          24 periods at 1/32 period     14.5265    13.3875
-P1dB (dBm)          300 periods at 1/64 period    LONG_TT    LONG_FF
-difference (dB)                                   DIFF_TT    DIFF_FF    0.1
+P1dB (dBm)          300 periods at 1/64 period    14.4848    13.3247
+difference (dB)                                   +0.042     +0.063     0.1
 t_on (ns)           0.8, 3.8, 6.8 ns at 1/32      0.3336     0.4046
 t_on (ns)           1, 5, 9 ns at 0.5 ps          0.3342     0.4050
 difference                                        -0.2 %     -0.1 %     2 %
@@ -668,10 +669,16 @@ t_off (ns)          1, 5, 9 ns at 0.5 ps          0.2881     0.3855
 difference                                        -0.2 %     -0.0 %     2 %
 =================== ============================= ========== ========== =======
 
-The short P1dB window reads 0.04 to 0.06 dB high, because its small-signal
-point and its points near 1 dB are not equally settled. A time step of 1/64
+The short P1dB window reads 0.042 and 0.063 dB high. Near 1 dB of compression
+the gain over periods 17 to 24 still lies about 0.01 dB above its settled
+value, and the compression grows by only about 0.2 dB per dB of power
+there. A time step of 1/64
 period gave the same P1dB within 0.008 dB at both points, and the switching
 edges moved under 0.1 % between steps of 0.5 ps and 1/32 period.
+
+With these windows the spec step of signoff (six benches at nine points, on
+the whole extraction) took 948 s of a 1433 s CI run pinned to two cores, so
+no reduced extraction is used.
 
 4 Lumped Wilkinson divider
 ==========================

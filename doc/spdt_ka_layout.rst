@@ -125,15 +125,17 @@ the tile's ground plane tie the two pads at RF.
 ``signoff run signoff/spdt_ka.toml`` on this layout passed drc, lvs (21
 devices and 6 ports), pex and the area row (99386 um2), and caught the three
 layout faults: the shorted antenna shunt device and the opened rfin strap
-fail lvs, and the TopMetal1 spacing cut fails drc. The rows that need the
-benches stand in signoff/pending.
+fail lvs, and the TopMetal1 spacing cut fails drc. The benches of the
+specification measure every other row at the nine points (the method
+document, section 3), and the two loss faults are caught as well.
 
 The first layout was reviewed because its floorplan departs from the plan's
 (the design review record, section 4). On the extraction, with its own .ac
 runs, the review found the input return loss under 10 dB at 40 GHz in both
 states with these hand-picked sizes, because the spirals were picked without
-the wiring and well capacitance at each node. Those rows stand in
-signoff/pending until the benches and the sizing step.
+the wiring and well capacitance at each node. The benches confirm it
+(6.47 dB through and 4.86 dB isolate at worst), and both rows stand in
+signoff/pending until the sizing step.
 
 The capacitance report (``make cap-report``, in the extraction report of
 spdt_ka) gives 1059 fF for the project's extraction against 189 fF from
