@@ -68,7 +68,8 @@ def read_wrdata(path: Path) -> TwoPort:
     s = np.empty((len(freq), 2, 2), dtype=complex)
     for index, name in enumerate(VECTORS):
         row, column = int(name[2]) - 1, int(name[4]) - 1
-        s[:, row, column] = table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2]
+        real, imaginary = table[:, 3 * index + 1], table[:, 3 * index + 2]
+        s[:, row, column] = real + 1j * imaginary
     return TwoPort(freq, s)
 
 

@@ -583,16 +583,17 @@ periods long at 32 time steps a period. The first point, at -10 dBm, gives
 the small-signal gain. The sweep then starts at 4 dBm, 4 dB under the
 specification's limit, and steps 2 dB until the gain has dropped 0.5 dB.
 From there each step goes to the 1 dB point extrapolated from the last two
-points, rounded to 0.5 dB, until a point lies 1.02 dB or more past, and the
-sweep walks back 0.5 dB at a time until it has a point under 0.98 dB with
+points, rounded to 0.5 dB, until a point is compressed by more than
+1.02 dB, and the sweep walks back 0.5 dB at a time until it has a point under 0.98 dB with
 every 0.5 dB step up to the first point past 1.02 dB run. The deck steers
-by its own least-squares fit of the carrier at ant (cosine and sine only),
-which can differ from the post script's by a few mdB, and the 0.02 dB
-guard band keeps the two points around 1 dB 0.5 dB apart for the post
-script all the same. A first version of the sweep without the band left a
-point at 1.011 dB that the deck had read under 1 dB, and the post script
-refused the run (tt, -40 C). On the first layout the sweep takes 8 to 10
-points.
+by its own least-squares fit of the carrier at ant (cosine and sine only)
+against the nominal source power. On the runs of the first layout it agreed
+with the post script's fit within 0.0001 dB, and the 0.02 dB guard band
+keeps the two points around 1 dB 0.5 dB apart for the post script where
+ngspice spaces its time points unevenly. A first version of the sweep
+steered by a resampled estimate and had no band. It read a point at
+1.011 dB as under 1 dB, and the post script refused the run (tt, -40 C). On
+the first layout the sweep takes 8 to 10 points.
 
 ``abirs.post.p1db`` fits DC and the first five harmonics of the carrier by
 least squares to ngspice's own time points over the last 8 periods of each
@@ -669,12 +670,12 @@ t_off (ns)          1, 5, 9 ns at 0.5 ps          0.2881     0.3855
 difference                                        -0.2 %     -0.0 %     2 %
 =================== ============================= ========== ========== =======
 
-The short P1dB window reads 0.042 and 0.063 dB high. Near 1 dB of compression
-the gain over periods 17 to 24 still lies about 0.01 dB above its settled
-value, and the compression grows by only about 0.2 dB per dB of power
-there. A time step of 1/64
-period gave the same P1dB within 0.008 dB at both points, and the switching
-edges moved under 0.1 % between steps of 0.5 ps and 1/32 period.
+The short P1dB window reads 0.042 and 0.063 dB high. Near 1 dB of
+compression the gain over periods 17 to 24 still lies about 0.01 dB above
+its settled value, and the compression grows by only about 0.2 dB per dB of
+power there. A time step of 1/64 period gave the same P1dB within 0.008 dB
+at both points, and the switching edges moved under 0.1 % between steps of
+0.5 ps and 1/32 period.
 
 With these windows the spec step of signoff (six benches at nine points, on
 the whole extraction) took 948 s of a 1433 s CI run pinned to two cores, so

@@ -9,12 +9,13 @@ p1db: spdt_ka input P1dB at 30 GHz, antenna arm on
 * under the specification's 8 dBm. The power steps 2 dB until the gain has
 * dropped 0.5 dB. Each later step goes to the 1 dB point extrapolated
 * from the last two points, rounded to 0.5 dB and between 0.5 and 4 dB,
-* until a point lies 1.02 dB or more past. The sweep then walks back
+* until a point is compressed by more than 1.02 dB. The sweep walks back
 * 0.5 dB at a time until it has a point under 0.98 dB with every 0.5 dB
 * step up to the first point past 1.02 dB run, and it never goes past
 * 24 dBm. The guard band keeps the points around 1 dB 0.5 dB apart for
 * abirs.post.p1db, whose fit of the carrier on the same time points (DC
-* and five harmonics) can differ from this one by a few mdB.
+* and five harmonics, source power measured) can differ slightly from
+* this one.
 
 * controls
 Vctl   ctrl   0 {vdd}
