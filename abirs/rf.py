@@ -2,14 +2,13 @@
 # rf.py   S-parameters from ngspice, Touchstone and band figures
 # ----------------------------------------------------------------------------
 
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from abirs.post import command
+from abirs.post import command, waveform
 
 BAND_GHZ     = (26.5, 40.0)
 LOSS_AT_GHZ  = (30.0, 33.0)
@@ -32,44 +31,17 @@ class TwoPort:
 # ----------------------------------------------------------------------------
 # ngspice output
 # ----------------------------------------------------------------------------
-# wrdata writes, for each complex vector, its scale followed by the real and
-# imaginary parts, so one row holds four (f, re, im) triples in the order of
-# VECTORS.
 
 def read_wrdata(path: Path) -> TwoPort:
-    path = Path(path)
-    if not path.is_file():
-        raise RFError(f"S-parameter data missing: {path}")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace")
-                                  .splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError as error:
-            raise RFError(f"{path}:{number}: unparsed line: "
-                          f"{line.strip()[:60]}") from error
-        if len(values) != 3 * len(VECTORS):
-            raise RFError(f"{path}:{number}: {len(values)} columns, "
-                          f"expected {3 * len(VECTORS)}")
-        if not all(math.isfinite(value) for value in values):
-            raise RFError(f"{path}:{number}: value is not a number")
-        rows.append(values)
-    if not rows:
-        raise RFError(f"{path}: no data")
-    table = np.array(rows)
-    freq = table[:, 0]
-    for index in range(1, len(VECTORS)):
-        if not np.allclose(table[:, 3 * index], freq, rtol=0, atol=1e-3):
-            raise RFError(f"{path}: vectors on different frequencies")
-    if np.any(np.diff(freq) <= 0):
-        raise RFError(f"{path}: frequencies not increasing")
+    """S-parameters written by wrdata with wr_singlescale and
+    wr_vecnames."""
+    try:
+        freq, columns = waveform.read_complex(path, VECTORS)
+    except waveform.WaveformError as error:
+        raise RFError(str(error)) from error
     s = np.empty((len(freq), 2, 2), dtype=complex)
-    for index, name in enumerate(VECTORS):
-        row, column = int(name[2]) - 1, int(name[4]) - 1
-        real, imaginary = table[:, 3 * index + 1], table[:, 3 * index + 2]
-        s[:, row, column] = real + 1j * imaginary
+    for name in VECTORS:
+        s[:, int(name[2]) - 1, int(name[4]) - 1] = columns[name]
     return TwoPort(freq, s)
 
 

@@ -19,6 +19,8 @@ L1  m  p2 300p
 C2  p2 0  40f
 Cs  p1 p2 5f
 .control
+set wr_singlescale
+set wr_vecnames
 sp lin 28 26.5e9 40e9
 wrdata sp_through.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
@@ -147,18 +149,27 @@ def test_missing_data(tmp_path):
         rf.measure(tmp_path, "through")
 
 
+# Each damage takes the header line and the data lines apart.
 @pytest.mark.parametrize("damage, message", [
-    (lambda lines: lines[:3] + ["2.8e10 0.1 0.2 oops"] + lines[3:],
-     "unparsed line"),
-    (lambda lines: [line.rsplit(None, 1)[0] for line in lines], "columns"),
-    (lambda lines: [lines[0].replace(lines[0].split()[1], "nan", 1)]
-     + lines[1:], "not a number"),
-    (lambda lines: lines[::-1], "not increasing"),
-    (lambda lines: [], "no data"),
+    (lambda head, rows: [head] + rows[:3] + ["2.8e10 0.1 0.2 oops"]
+     + rows[3:], "unparsed line"),
+    (lambda head, rows: [head] + [row.rsplit(None, 1)[0] for row in rows],
+     "columns"),
+    (lambda head, rows: [head.rsplit(None, 1)[0]]
+     + [row.rsplit(None, 1)[0] for row in rows], "real and imaginary"),
+    (lambda head, rows: [head.replace("S_2_1", "S_2_9")] + rows,
+     "real and imaginary columns of S_2_1"),
+    (lambda head, rows: [head] + [rows[0].replace(rows[0].split()[1], "nan",
+                                                  1)] + rows[1:],
+     "not a number"),
+    (lambda head, rows: [head] + rows[::-1], "not increasing"),
+    (lambda head, rows: rows, "no header line"),
+    (lambda head, rows: [head] + rows[:1], "fewer than two"),
+    (lambda head, rows: [], "empty"),
 ])
 def test_garbled_data(ngspice_run, tmp_path, damage, message):
-    lines = (ngspice_run / "sp_through.dat").read_text().splitlines()
-    (tmp_path / "sp_through.dat").write_text("\n".join(damage(lines)))
+    head, *rows = (ngspice_run / "sp_through.dat").read_text().splitlines()
+    (tmp_path / "sp_through.dat").write_text("\n".join(damage(head, rows)))
     with pytest.raises(rf.RFError, match=message):
         rf.measure(tmp_path, "through")
 

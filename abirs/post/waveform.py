@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# waveform.py   transient data from ngspice and carrier amplitudes
+# waveform.py   ngspice data tables and carrier amplitudes
 # ----------------------------------------------------------------------------
 
 import math
@@ -17,23 +17,23 @@ class WaveformError(ValueError):
 # ----------------------------------------------------------------------------
 # Reader
 # ----------------------------------------------------------------------------
+# Every bench writes with wr_singlescale and wr_vecnames: a header line that
+# starts with the scale, then one row a point. A complex vector takes two
+# columns under its name, real part first.
 
-def read(path: Path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
-    """Columns of a wrdata file written with wr_singlescale and
-    wr_vecnames; the header must hold time and every name asked for."""
+def table(path: Path, scale: str) -> tuple[list[str], np.ndarray]:
+    """Header words (lower case) and rows of a wrdata file; the scale
+    column must come first and increase."""
     path = Path(path)
     if not path.is_file():
-        raise WaveformError(f"waveform missing: {path}")
+        raise WaveformError(f"ngspice data missing: {path}")
     lines = [line for line in path.read_text(errors="replace").splitlines()
              if line.strip()]
     if not lines:
         raise WaveformError(f"{path}: empty")
     header = [word.lower() for word in lines[0].split()]
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: no header line starting with time")
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise WaveformError(f"{path}: no column {', '.join(missing)}")
+    if header[0] != scale:
+        raise WaveformError(f"{path}: no header line starting with {scale}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         try:
@@ -48,14 +48,42 @@ def read(path: Path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
             raise WaveformError(f"{path}:{number}: value is not a number")
         rows.append(values)
     if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two time points")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time not increasing")
-    columns = {"time": table[:, 0]}
+        raise WaveformError(f"{path}: fewer than two {scale} points")
+    values = np.array(rows)
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise WaveformError(f"{path}: {scale} not increasing")
+    return header, values
+
+
+def read(path: Path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
+    """Time and the named real columns of a transient's wrdata file."""
+    header, values = table(path, "time")
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)}")
+    columns = {"time": values[:, 0]}
     for name in names:
-        columns[name] = table[:, header.index(name.lower())]
+        columns[name] = values[:, header.index(name.lower())]
     return columns
+
+
+def read_complex(path: Path, names: tuple[str, ...]
+                 ) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Frequency and the named complex columns of an sp or ac wrdata
+    file."""
+    header, values = table(path, "frequency")
+    columns = {}
+    for name in names:
+        key = name.lower()
+        if header.count(key) != 2:
+            raise WaveformError(f"{path}: no real and imaginary columns "
+                                f"of {name}")
+        index = header.index(key)
+        if header[index + 1] != key:
+            raise WaveformError(f"{path}: the two columns of {name} are "
+                                "apart")
+        columns[name] = values[:, index] + 1j * values[:, index + 1]
+    return values[:, 0], columns
 
 
 # ----------------------------------------------------------------------------

@@ -18,6 +18,8 @@ Vant   ant    0 dc 0 ac 1 portnum 2 z0 50
 Xdut rfin ant ctrl ctrl_b vdd 0 spdt_ka
 
 .control
+set wr_singlescale
+set wr_vecnames
 sp lin 28 26.5e9 40e9
 wrdata sp_isolate.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
