@@ -22,7 +22,8 @@ ifneq ($(SYSTEM_CERTS),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all env build test signoff check-loss cap-report layout-png clean
+.PHONY: all env build test signoff check-loss check-straps cap-report \
+        layout-png clean
 
 all: build signoff
 
@@ -72,6 +73,11 @@ signoff: env
 # shunt_short_loss fault
 check-loss: env
 	$(PY) -m abirs check-loss
+
+# S-parameter rows with the strap and ground-return inductance added to the
+# project's extraction; misses are listed in signoff/pending
+check-straps: env
+	$(PY) -m abirs check-straps
 
 # ----------------------------------------------------------------------------
 # Reports

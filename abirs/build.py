@@ -9,7 +9,8 @@ from pathlib import Path
 import klayout.db as db
 
 from abirs import design as design_file
-from abirs import extract, junctions, limits, netlist, spiral_model, straps
+from abirs import (extract, junctions, limits, netlist, spiral_model,
+                   strap_analysis, straps)
 from abirs.checks import spiral_check
 from abirs.layout import kit_pcells
 from abirs.layout import spdt as spdt_layout
@@ -122,6 +123,10 @@ def extract_cell(name: str, gds: Path, schematic: Path, scratch: Path,
                               name, PORTS[name], wells, SUBSTRATE_NETS[name],
                               header, spirals, spiral_model.substrate_network)
     output.write_text(text)
+    extract.write_nodes(output.with_name(f"{name}_nodes.csv"),
+                        extract.report_nodes(run / f"{name}"
+                                             f"{extract.REPORT_SUFFIX}"),
+                        f"the kpex report of {name}")
     resistors = sum(1 for line in text.splitlines() if line[:1] in "Rr")
     joined = f", spirals {' '.join(s.label for s in spirals)} joined" \
         if spirals else ""
@@ -166,6 +171,9 @@ def build(design_path: Path, root: Path = Path(".")) -> list[str]:
                 report += straps.report(routed)
                 straps.write_csv(staging / "straps" / f"{name}.csv", routed,
                                  f"abirs build {design_path}")
+                strap_analysis.write_grounds(
+                    staging / "straps" / f"{name}_grounds.csv",
+                    spdt_layout.port_grounds(plan), f"{design_path}")
             else:
                 schematic.write_text(netlist.switch_cell(item))
                 (staging / "netlist" / f"{name}_isolbox.spice").write_text(

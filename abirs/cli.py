@@ -22,6 +22,13 @@ def main(argv: list[str] | None = None) -> int:
     loss.add_argument("--corner", default="tt")
     loss.add_argument("--temp", type=float, default=27)
 
+    straps = commands.add_parser("check-straps",
+                                 help="S-parameter rows with the straps")
+    straps.add_argument("--build", type=Path, default=Path("build"))
+    straps.add_argument("--pending", type=Path,
+                        default=Path("signoff/pending"))
+    straps.add_argument("--jobs", type=int, help="default: the cores given")
+
     run = commands.add_parser("bench", help="one bench on an extraction")
     run.add_argument("name", help="sp_through, sp_isolate, p1db, switching")
     run.add_argument("--netlist", type=Path,
@@ -51,6 +58,23 @@ def main(argv: list[str] | None = None) -> int:
             print(f"check-loss: error: {error}", file=sys.stderr)
             return 2
         print(line)
+        return 0 if passed else 1
+    elif arguments.command == "check-straps":
+        from abirs.strap_check import check
+        try:
+            passed, lines = check(arguments.build,
+                                  pending=arguments.pending,
+                                  jobs=arguments.jobs)
+        except Exception as error:
+            print(f"check-straps: error: {error}", file=sys.stderr)
+            return 2
+        print("\n".join(lines))
+        if not passed:
+            print("check-straps: FAIL")
+        elif any(line.endswith("(listed)") for line in lines):
+            print("check-straps: OPEN, every miss is on the pending list")
+        else:
+            print("check-straps: PASS")
         return 0 if passed else 1
     elif arguments.command == "bench":
         from abirs import bench

@@ -12,6 +12,7 @@ from abirs.layout import switch as switch_layout
 from abirs.layout.primitives import (box, cut_array, label, layer, pin, via,
                                      via_stack)
 from abirs.layout.rules import value
+from abirs.strap_analysis import Ground
 from abirs.straps import Strap
 
 # ----------------------------------------------------------------------------
@@ -26,6 +27,7 @@ MARKER_GAP    = 2.0     # between neighbouring IND markers
 DEVICE_LIFT   = 0.5     # well edge above the marker edge
 STRAP_WIDTH   = 14.0    # TopMetal2 RF straps and necks
 PAD_SIZE      = 50.0
+PIN_HALF      = 2.0     # half side of the pad pins
 PAD_PITCH     = 100.0
 PASSIV_INSET  = 5.0
 PAD_VIA_BAND  = (1.4, 2.3)   # TopVia2 ring, distance in from the pad edge
@@ -327,9 +329,10 @@ def draw(layout: db.Layout, switch, pcells: dict, plan: Floorplan
             pieces.append(("vss_m4", [point(bar_centre(shunt.outer_bar)),
                                       point(step), point(step, plan.pad_y)],
                            cover(shunt), 2.0))
+        # each strap is named after its net and the device it reaches
         for strap_name, points, begin, finish in pieces:
             strap = Strap(strap_name, "TopMetal2", STRAP_WIDTH,
-                          tuple(points))
+                          tuple(points), net=strap_name.partition("_")[0])
             _strap(top, strap, begin, finish)
             straps.append(strap)
 
@@ -344,22 +347,40 @@ def draw(layout: db.Layout, switch, pcells: dict, plan: Floorplan
         _pad(top, side * u, centre_y)
     label(top, "TopMetal2", "ant", side * plan.pads["s"], centre_y)
     label(top, "TopMetal2", "vss", side * plan.pads["g_inner"], centre_y)
-    box(top, "TopMetal2.pin", side * plan.pads["s"] - 2, centre_y - 2,
-        side * plan.pads["s"] + 2, centre_y + 2)
-    box(top, "TopMetal2.pin", side * plan.pads["g_inner"] - 2, centre_y - 2,
-        side * plan.pads["g_inner"] + 2, centre_y + 2)
+    for pad in ("s", "g_inner"):
+        x = side * plan.pads[pad]
+        box(top, "TopMetal2.pin", x - PIN_HALF, centre_y - PIN_HALF,
+            x + PIN_HALF, centre_y + PIN_HALF)
 
     # load arm: ground bus and the 50 Ohm load
     bus_left = side * plan.pads["g_inner"] + PAD_SIZE / 2
     bus_y = plan.pad_y + GROUND_BUS / 2
     bus = Strap("vss_bus", "TopMetal2", GROUND_BUS,
-                ((bus_left, bus_y), (plan.box[2], bus_y)))
+                ((bus_left, bus_y), (plan.box[2], bus_y)), net="vss")
     _strap(top, bus)
     straps += [bus, _load(top, pcells["rl"], plan)]
 
     # control lines and the vss line's ties to the ground metal
     straps.append(_lines(top, plan, min(drops) - LANDING_BOX))
     return top, straps
+
+
+def port_grounds(plan: Floorplan) -> list[Ground]:
+    """Each port's ground for the strap analysis: ant's is the two ground
+    pads of its GSG row; rfin has no ground pins yet and takes the vss
+    pin."""
+    side = ARMS["antenna"]["side"]
+    centre_y = plan.pad_y + PAD_SIZE / 2
+    half = PAD_SIZE / 2
+    grounds = []
+    for pad in ("g_outer", "g_inner"):
+        x = side * plan.pads[pad]
+        grounds.append(Ground("ant", pad, "TopMetal2", (
+            x - half, centre_y - half, x + half, centre_y + half)))
+    x = side * plan.pads["g_inner"]
+    grounds.append(Ground("rfin", "vss_pin", "TopMetal2", (
+        x - PIN_HALF, centre_y - PIN_HALF, x + PIN_HALF, centre_y + PIN_HALF)))
+    return grounds
 
 
 def _bar_vias(top: db.Cell, device: Device, plan: Floorplan) -> None:
@@ -442,7 +463,8 @@ def _lines(top: db.Cell, plan: Floorplan, first: float) -> Strap:
     width = PAD_EXIT - BAR_CLEAR
     y = plan.pad_y - BAR_CLEAR - width / 2
     bar = Strap("vss_bar", "TopMetal1", width,
-                ((side * outer, y), (side * plan.pads["g_inner"], y)))
+                ((side * outer, y), (side * plan.pads["g_inner"], y)),
+                net="vss")
     _strap(top, bar)
     return bar
 
@@ -481,7 +503,7 @@ def _load(top: db.Cell, resistor: db.Cell, plan: Floorplan) -> Strap:
     via_stack(top, "Metal1", "TopMetal2", x - STACK / 2, y1, x + STACK / 2,
               y1 + STACK)
     strap = Strap("vss_rl", "TopMetal2", STACK, ((x, y1 + STACK / 2),
-                                                 (x, plan.pad_y)))
+                                                 (x, plan.pad_y)), net="vss")
     _strap(top, strap, STACK / 2, 2.0)
     return strap
 
