@@ -22,8 +22,8 @@ ifneq ($(SYSTEM_CERTS),)
 export SSL_CERT_FILE ?= $(SYSTEM_CERTS)
 endif
 
-.PHONY: all env build test signoff check-loss check-straps cap-report \
-        layout-png clean
+.PHONY: all env build test signoff check-loss check-straps datasheet \
+        cap-report layout-png clean
 
 all: build signoff
 
@@ -75,13 +75,20 @@ check-loss: env
 	$(PY) -m abirs check-loss
 
 # S-parameter rows with the strap and ground-return inductance added to the
-# project's extraction; misses are listed in signoff/pending
+# project's extraction; misses are listed in signoff/check-straps.pending
 check-straps: env
 	$(PY) -m abirs check-straps
 
 # ----------------------------------------------------------------------------
 # Reports
 # ----------------------------------------------------------------------------
+
+# tables and plots of doc/spdt_ka.rst from a signed-off build; RUN names the
+# CI run that made it
+BUILD ?= build
+datasheet: env
+	@test -n "$(RUN)" || { echo "make datasheet needs RUN=..."; exit 2; }
+	$(PY) -m abirs.datasheet --build $(BUILD) --run "$(RUN)"
 
 cap-report: build
 	$(PY) -m abirs.capreport designs/ka_cells.toml spiral_test switch_cell \

@@ -26,7 +26,7 @@ def main(argv: list[str] | None = None) -> int:
                                  help="S-parameter rows with the straps")
     straps.add_argument("--build", type=Path, default=Path("build"))
     straps.add_argument("--pending", type=Path,
-                        default=Path("signoff/pending"))
+                        default=Path("signoff/check-straps.pending"))
     straps.add_argument("--jobs", type=int, help="default: the cores given")
 
     run = commands.add_parser("bench", help="one bench on an extraction")

@@ -16,6 +16,8 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from abirs import extract, stack, straps
 from abirs.extract import Node
 
@@ -57,7 +59,13 @@ class Placed:
     row: straps.Row
     resistors: tuple[int, ...]     # line indices of its resistors
     resistance: float              # Ohm, drawn
-    tau: float                     # s, inductance over resistance
+    tau: float                     # s, inductance over drawn resistance
+    extracted: float               # Ohm, between its outermost nodes
+
+    @property
+    def inserted(self) -> float:
+        """Inductance between the strap's outermost nodes, H."""
+        return self.tau * self.extracted
 
 
 # ----------------------------------------------------------------------------
@@ -173,6 +181,67 @@ def _distance(x: float, y: float, points) -> float:
     return best
 
 
+def _position(x: float, y: float, points) -> float:
+    """Distance along a polyline of the point's foot on it, running on
+    past both ends."""
+    best, found, start = math.inf, 0.0, 0.0
+    pieces = list(zip(points, points[1:]))
+    for index, ((x1, y1), (x2, y2)) in enumerate(pieces):
+        dx, dy = x2 - x1, y2 - y1
+        size = math.hypot(dx, dy)
+        t = ((x - x1) * dx + (y - y1) * dy) / (size * size)
+        low = -math.inf if index == 0 else 0.0
+        high = math.inf if index == len(pieces) - 1 else 1.0
+        t = min(max(t, low), high)
+        gap = math.hypot(x - x1 - t * dx, y - y1 - t * dy)
+        if gap < best:
+            best, found = gap, start + t * size
+        start += size
+    return found
+
+
+def _between_ends(row: straps.Row, edges: list[tuple[str, str, float]],
+                  nodes: dict[str, Node]) -> float:
+    """Resistance of the strap's largest connected network between its
+    two nodes that lie farthest apart along the centre line."""
+    neighbours = defaultdict(set)
+    for a, b, _ in edges:
+        neighbours[a].add(b)
+        neighbours[b].add(a)
+    groups, seen = [], set()
+    for first in sorted(neighbours):
+        if first in seen:
+            continue
+        group, stack = {first}, [first]
+        while stack:
+            for other in neighbours[stack.pop()] - group:
+                group.add(other)
+                stack.append(other)
+        seen |= group
+        groups.append(group)
+    group = max(groups, key=lambda members: sum(
+        value for a, _, value in edges if a in members))
+
+    along = {name: _position(nodes[name].x, nodes[name].y, row.points)
+             for name in group}
+    start = min(sorted(group), key=along.__getitem__)
+    end = max(sorted(group), key=along.__getitem__)
+    free = [name for name in sorted(group) if name != end]
+    column = {name: index for index, name in enumerate(free)}
+    matrix = np.zeros((len(free), len(free)))
+    for a, b, value in edges:
+        if a not in group:
+            continue
+        for here, there in ((a, b), (b, a)):
+            if here in column:
+                matrix[column[here], column[here]] += 1.0 / value
+                if there in column:
+                    matrix[column[here], column[there]] -= 1.0 / value
+    current = np.zeros(len(free))
+    current[column[start]] = 1.0
+    return float(np.linalg.solve(matrix, current)[column[start]])
+
+
 def _share(row: straps.Row, a: Node, b: Node) -> float:
     """Part of the straight run from a to b that lies on the strap."""
     if a.layer != row.layer:
@@ -216,21 +285,22 @@ def place(rows: dict[str, straps.Row], lines: list[str],
                 f"strap {row.name} (net {row.net}, {row.layer}): no "
                 "resistor of the extraction lies along its drawn path; the "
                 "straps table does not match the layout")
-        nets = set()
+        nets, edges = set(), []
         for number in numbers:
             _, a, b, value = lines[number].split()
             for name in (a, b):
                 nets.add(net_name(nodes[name].net, ports, terminals))
-            _ohm(value, lines[number])
+            edges.append((a, b, _ohm(value, lines[number])))
         if nets != {row.net}:
-            seen = ", ".join(sorted(str(net) for net in nets))
+            seen = ", ".join(sorted(net or "unnamed" for net in nets))
             raise StrapAnalysisError(
                 f"strap {row.name} is listed on net {row.net}, but the "
                 f"extraction has net {seen} along its drawn path; the "
                 "straps table does not match the layout")
         resistance = SHEET[row.layer] * row.length / row.width
         placed.append(Placed(row, tuple(numbers), resistance,
-                             row.inductance / resistance))
+                             row.inductance / resistance,
+                             _between_ends(row, edges, nodes)))
     return placed
 
 
@@ -345,11 +415,14 @@ def netlist(extraction: Path, table: Path, node_table: Path,
 
     notes = [f"* spdt_ka extraction with strap inductance, written by "
              f"abirs.strap_analysis from {extraction} and {table}",
-             "* strap       net   L pH    R mOhm  resistors"]
+             "* strap       net   L pH    R mOhm  R ends  L ends  "
+             "resistors"]
     for item in placed:
         notes.append(f"* {item.row.name:<11} {item.row.net:<5} "
                      f"{item.row.inductance * 1e12:6.1f}  "
-                     f"{item.resistance * 1e3:7.2f}  {len(item.resistors)}")
+                     f"{item.resistance * 1e3:7.2f}  "
+                     f"{item.extracted * 1e3:6.2f}  "
+                     f"{item.inserted * 1e12:6.1f}  {len(item.resistors)}")
     notes.append(f"* ports: {REFERENCES[reference]}")
     for port in sorted(tied):
         notes.append(f"* port {port} referenced to {len(tied[port])} nodes "

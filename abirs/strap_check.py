@@ -4,8 +4,10 @@
 # make check-straps: sp_through and sp_isolate on the extraction with the
 # straps of abirs.strap_analysis, under each port reference, at every corner
 # and temperature of the specification, judged against its binding rows.
-# A miss fails unless signoff/pending lists it under check-straps:REF:ROW;
-# a listed row that no point misses fails too, so that the list is kept.
+# A miss fails unless signoff/check-straps.pending lists it under
+# check-straps:REFERENCE:ROW, and a listed row that no point misses fails
+# too, so that the list is kept. The rows cannot stand in signoff/pending,
+# whose lock check takes only the locked rows.
 
 import csv
 import math
@@ -184,17 +186,25 @@ def alone(inputs: dict, folder: Path, corner: tuple[str, float],
 # ----------------------------------------------------------------------------
 
 def listed(pending: Path) -> dict[str, str]:
-    """check-straps rows of the pending list, key to reason."""
+    """Rows of the strap analysis's pending list, key to reason; other
+    lines are refused."""
     try:
         text = Path(pending).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise StrapCheckError(f"{pending}: cannot read pending list: "
                               f"{error}") from error
     rows = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
         key, _, reason = line.strip().partition(" ")
-        if key.startswith(f"{KEY}:"):
-            rows[key] = reason.strip()
+        if not key.startswith(f"{KEY}:") or not reason.strip():
+            raise StrapCheckError(f"{pending} line {number}: expected "
+                                  f"'{KEY}:REFERENCE:ROW reason'")
+        if key in rows:
+            raise StrapCheckError(f"{pending} line {number}: {key} given "
+                                  "twice")
+        rows[key] = reason.strip()
     return rows
 
 
@@ -281,7 +291,7 @@ def write_alone(path: Path, found: list[tuple[str, str, Row, float]],
 
 def check(build: Path = Path("build"), design: str = "spdt_ka",
           limits: Path = Path("signoff/spdt_ka.limits.toml"),
-          pending: Path = Path("signoff/pending"),
+          pending: Path = Path("signoff/check-straps.pending"),
           jobs: int | None = None) -> tuple[bool, list[str]]:
     """make check-straps; returns the verdict and the report lines."""
     folder = build / "check-straps"

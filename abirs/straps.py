@@ -75,19 +75,8 @@ def _checked(strap: Strap) -> list[tuple[tuple[float, float],
         raise StrapError(f"strap {name}: points are not a sequence") \
             from error
 
-    points = []
-    for point in raw:
-        try:
-            x, y = (float(value) for value in point)
-        except (TypeError, ValueError) as error:
-            raise StrapError(f"strap {name}: point {point!r} is not an "
-                             "x, y pair") from error
-        if not (math.isfinite(x) and math.isfinite(y)):
-            raise StrapError(f"strap {name}: point {point!r} is not finite")
-        points.append((x, y))
-    if len(points) < 2:
-        raise StrapError(f"strap {name}: needs at least two points, "
-                         f"has {len(points)}")
+    points = _polyline(((point, repr(point)) for point in raw),
+                       f"strap {name}")
 
     pieces = list(zip(points, points[1:]))
     for index, (start, end) in enumerate(pieces):
@@ -102,6 +91,24 @@ def _checked(strap: Strap) -> list[tuple[tuple[float, float],
                              f"{end} is neither axis-parallel nor at 45 "
                              "degrees")
     return pieces
+
+
+def _polyline(items, where: str) -> list[tuple[float, float]]:
+    """Finite x, y points, at least two; items are (values, shown)."""
+    points = []
+    for values, shown in items:
+        try:
+            x, y = (float(value) for value in values)
+        except (TypeError, ValueError) as error:
+            raise StrapError(f"{where}: point {shown} is not an x, y "
+                             "pair") from error
+        if not (math.isfinite(x) and math.isfinite(y)):
+            raise StrapError(f"{where}: point {shown} is not finite")
+        points.append((x, y))
+    if len(points) < 2:
+        raise StrapError(f"{where}: needs at least two points, has "
+                         f"{len(points)}")
+    return points
 
 
 def bars(strap: Strap) -> list[Bar]:
@@ -198,19 +205,8 @@ def _positive(text: str, where: str) -> float:
 
 
 def _points(text: str, where: str) -> tuple[tuple[float, float], ...]:
-    points = []
-    for pair in text.split(";"):
-        try:
-            x, y = (float(value) for value in pair.split())
-        except ValueError as error:
-            raise StrapError(f"{where}: path point {pair!r} is not an x y "
-                             "pair") from error
-        if not (math.isfinite(x) and math.isfinite(y)):
-            raise StrapError(f"{where}: path point {pair!r} is not finite")
-        points.append((x, y))
-    if len(points) < 2:
-        raise StrapError(f"{where}: path has {len(points)} points, needs two")
-    return tuple(points)
+    return tuple(_polyline(((pair.split(), repr(pair))
+                            for pair in text.split(";")), where))
 
 
 def read_csv(path: Path | str) -> dict[str, Row]:

@@ -10,10 +10,9 @@ plan's and then by held-out decks. Each finding below gives the failing
 case, its severity, the fix (or the reason for none) and the test or run
 that covers it. The state column says what the present build does about
 it: closed, open (with the issue that will close it), or partly closed.
-The issues are named by their subject: the strap analysis issue, the
-spiral capacitance issue, the spiral model issue, the feed and ground issue
-(the feed spiral LF, ground pins at rfin and a slotted ground plane) and
-the sizing issue.
+The issues are named by their subject: the spiral capacitance issue, the
+spiral model issue, the feed and ground issue (the feed spiral LF, ground
+pins at rfin and a slotted ground plane) and the sizing issue.
 
 1 Findings of the plan review
 =============================
@@ -84,8 +83,10 @@ The findings R1 to R9 are listed in the following table.
      - high
      - Straps held to about 0.05 nH, ``abirs.straps`` and the strap
        analysis.
-     - ``make check-straps``
-     - open (strap analysis issue)
+     - ``make check-straps`` in CI, ``tests/test_strap_analysis.py``
+     - partly closed. The strap analysis carries every strap (28 pH at
+       most on a signal strap) and is in CI. Its return-loss misses are
+       listed with signoff's (sizing issue).
    * - R6
      - The loss half of the shunt-short fault cannot be caught by signoff's
        spec, because signoff refuses an extraction that differs from the
@@ -314,8 +315,10 @@ project's. Its findings are listed in the following table.
      - None in this layout beyond the bar. A GSG probe and the tile's
        ground plane tie the pads. The bar is listed as the strap vss_bar,
        so that the strap analysis can put it in M2's return.
-     - the strap table of the build (vss_bar), the strap analysis
-     - open (strap analysis issue, feed and ground issue)
+     - the strap table of the build (vss_bar), ``make check-straps``
+     - partly closed. With ant at the vss pin the strap analysis gives
+       15.6 dB at worst (listed), with ant at both ground pads 18.4 dB. The
+       ground plane replaces the bar (feed and ground issue).
    * - W4
      - rfin is labelled at the junction inside the block. A feed reaches it
        only through the 10 um channel between the series spirals (about
@@ -399,7 +402,12 @@ at the nine points in CI.
        pads and every shunt source, each return carried by the strap
        analysis.
      - ``make check-straps``
-     - open (strap analysis issue, feed and ground issue)
+     - partly closed. The strap analysis carries the bar. With ant at the
+       vss pin the bar alone takes isolation at tt and 27 C from 25.3 to
+       18.5 dB, and every strap together to 15.7 dB (15.6 dB at worst,
+       listed), while loss at 30 GHz stays near 2.0 dB. The 4.4 and 6.5 dB
+       of the held-out deck are not reproduced, and that deck was not
+       available here. The plane is the feed and ground issue.
    * - H4
      - Every spiral of the layout lies outside the range that the model's
        coefficients were fitted on (w 4 um, d down to 42.5 um).
@@ -434,7 +442,8 @@ at the nine points in CI.
      - Mutual inductance between spirals from the drawn centre lines,
        carried by the strap analysis.
      - ``make check-straps``
-     - open (spiral model issue, strap analysis issue)
+     - open (spiral model issue). The strap analysis has no coupling
+       between spirals yet.
    * - H8
      - A solid ground plane fails the kit's slit rules (Slt.c.TM1 and
        Slt.c.TM2 beyond 30 um).
@@ -460,7 +469,10 @@ at the nine points in CI.
        ground, every return listed, each port referenced to its own
        ground.
      - ``make check-straps``
-     - open (feed and ground issue)
+     - partly closed. Every return of the layout is listed, and the strap
+       analysis references ant to both ground pads and rfin to the vss
+       pin. The load sees 77 pH of the ground bus. Ground pins at rfin
+       are the feed and ground issue.
    * - H11
      - The area budget left out LF, L0 and their clear zones (6400 to
        13200 um2 and 8600 to 12100 um2 more).

@@ -681,7 +681,114 @@ With these windows the spec step of signoff (six benches at nine points, on
 the whole extraction) took 948 s of a 1433 s CI run pinned to two cores, so
 no reduced extraction is used.
 
-4 Lumped Wilkinson divider
+4 Strap analysis
+================
+
+The signed-off extraction carries the resistance and capacitance of the
+straps and ground returns, but no inductance, because no netlist that
+signoff reads can hold it. The strap analysis (``make check-straps``,
+``abirs.strap_check``) adds that inductance to the project's extraction and
+reruns sp_through and sp_isolate on it.
+
+4.1 Straps on the extraction
+----------------------------
+
+The build writes every strap of the layout to ``build/straps/spdt_ka.csv``
+with its net, layer, width, drawn centre line and partial inductance, and
+the place of every node of kpex's resistor network, taken from kpex's
+report, to ``build/pex/spdt_ka_nodes.csv``. ``abirs.strap_analysis`` gives
+each resistor of the extraction to the strap that holds the largest share
+of the straight run between its two nodes, counting a point as on a strap
+when it lies within half the width of the centre line and between the
+strap's two ends. A fifth of the run is enough, because a run may reach
+past the strap's end into a pad. The neck of the signal pad, for example,
+is one resistor from the band to the pin at the pad's centre, and 53 % of
+it lies on the strap ant_pad.
+
+Every resistor R of a strap then gets a series inductor tau R, where tau is
+the strap's partial inductance over its drawn resistance (the sheet
+resistance of 11 mOhm for TopMetal2 and 18 mOhm for TopMetal1 times the
+squares). Between any two nodes of the strap's network the impedance is
+then R (1 + j omega tau), for a chain and a mesh alike, and the inductance
+follows the drawn length wherever kpex's resistance follows the sheet
+resistance. A return shared by two paths is one network, so each path sees
+the part of it that it crosses, and the return is counted once. On the
+ground bus of the load arm, the return of M4 crosses 80 % of the bus's
+drawn resistance (118 pH) and the return of the load 52 % (77 pH).
+
+The analysis also solves each strap's network for the resistance between
+its two nodes that lie farthest apart along the centre line, and gives the
+inductance between them (the datasheet of spdt_ka, section 5.1). On the
+first layout it lies between 0.69 and 1.15 times the partial inductance. It
+is lower where kpex's network stops short of the strap's end, as on the
+ground bus, whose far end carries no return, and where the extracted
+resistance departs from the sheet value, as on vss_m4.
+
+The strap analysis stops with a message naming the strap when a strap of
+the table has no resistor of the extraction along its path, or when the
+resistors along it belong to another net than the table gives. The
+extracted net names are read through the spiral lead labels, so the
+extracted net lead_xl3_lb|lead_xl4_la is the schematic's ld.
+
+The analysis leaves out the mutual inductance between straps (6 pH between
+the collinear rfin_m1 and ant_m1, and the coupling of each signal strap to
+its return) and between spirals, which the spiral model issue adds.
+
+4.2 Port references
+-------------------
+
+The benches are signoff's decks, unchanged, so both ports are referenced to
+node 0, which is the vss pin. The strap analysis runs them under the two
+references listed in the following table.
+
+========= ===================================================================
+Reference Ports
+========= ===================================================================
+own       rfin at the vss pin, because this layout has no ground pins at
+          rfin; ant at both GSG ground pads, joined as a probe joins them
+          (every TopMetal2 node inside either ground pad is tied to the
+          vss pin)
+vss_pin   both ports at the vss pin, as the signed-off benches reference
+          them, so the outer ground pad reaches the ports only through the
+          bar between the pads
+========= ===================================================================
+
+Under own, every port's ground must hold the vss pin, and the analysis
+refuses a grounds table where it does not. A layout with ground pins at rfin
+apart from the GSG row needs a reference node for each port and the plane
+between them, which the feed and ground issue adds.
+
+4.3 Check
+---------
+
+``make check-straps`` runs both benches on three netlists (the extraction
+alone, and the extraction with the straps under each reference) at the nine
+points, and once more with each strap alone at tt and 27 C. Each run has its
+own folder and one ngspice thread, and the runs share the cores given to
+the command. The check fails on a binding row missed at any point under
+either reference, unless signoff/check-straps.pending lists it as
+check-straps:REFERENCE:ROW, and on a listed row that every point meets.
+signoff/pending cannot hold these rows, because signoff's lock check takes
+only the rows of the locked list, and CI prints both lists. The
+figures are written to ``build/check-straps/figures.csv`` and
+``alone.csv``, and the datasheet of spdt_ka gives them. On the extraction
+alone, the project's runs give the figures of signoff to four decimals
+(1.9673 dB of loss and 25.3428 dB of isolation at tt and 27 C).
+
+The insertion of a strap is compared with hand calculations on two
+stand-in extractions in ``tests/test_strap_analysis.py``. The results are
+listed in the following table, loss at 30 GHz between 50 Ohm ports.
+
+=============================================== ========= ========= =========
+Case                                            Hand      ngspice   Wrong
+=============================================== ========= ========= =========
+100 pH strap in series with 1.076 Ohm           0.2414 dB 0.2414 dB 0.6586 dB
+                                                                    (2 L)
+two 100 Ohm shunts on one 300 pH return         2.0036 dB 2.0036 dB 3.0046 dB
+                                                                    (L each)
+=============================================== ========= ========= =========
+
+5 Lumped Wilkinson divider
 ==========================
 
 Each quarter-wave line of the divider is replaced by a series inductance L

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from abirs import bench, cli, extract, strap_analysis
+from abirs import bench, cli, extract, strap_analysis, straps
 from abirs.strap_analysis import StrapAnalysisError
 
 CASES = Path(__file__).parent / "cases" / "straps"
@@ -70,6 +70,25 @@ def test_series_strap_inductors_sum_to_its_inductance():
     assert len(henries) == 2
     assert sum(henries) == pytest.approx(100e-12, rel=1e-6)
     assert placed[0].resistance == pytest.approx(0.066, rel=1e-9)
+    assert placed[0].inserted == pytest.approx(100e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_outermost_nodes_of_a_mesh(flip):
+    # a to c directly (2 Ohm) and through b (1 + 1 Ohm), and a stub at d
+    # off the main network
+    row = straps.Row("vss_bus", "vss", "TopMetal2", 60.0, 10.0, 1e-10,
+                     ((0.0, 0.0), (60.0, 0.0)))
+    nodes = {name: extract.Node(name, "vss", "TopMetal2", x, y)
+             for name, x, y in (("a", -5.0, 0.0), ("b", 30.0, 1.0),
+                                ("c", 62.0, 0.0), ("d", 70.0, 0.0),
+                                ("e", 80.0, 0.0))}
+    edges = [("a", "b", 1.0), ("b", "c", 1.0), ("a", "c", 2.0),
+             ("d", "e", 0.5)]
+    if flip:
+        edges = [(b, a, value) for a, b, value in reversed(edges)]
+    assert strap_analysis._between_ends(row, edges, nodes) == \
+        pytest.approx(1.0, rel=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -203,6 +222,24 @@ def test_no_strap_leaves_resistors():
 def test_unknown_reference_refused():
     with pytest.raises(StrapAnalysisError, match="unknown port reference"):
         strap_analysis.netlist(**inputs(CASES / "series"), reference="gsg")
+
+
+@pytest.mark.parametrize("order", [("first", "second"),
+                                   ("second", "first")])
+def test_resistor_goes_to_larger_share_in_both_orders(order):
+    # the run from x = 20 to 70 lies 80 % on first and 60 % on second
+    drawn = {"first": ((0.0, 0.0), (60.0, 0.0)),
+             "second": ((40.0, 0.0), (100.0, 0.0))}
+    rows = {name: straps.Row(name, "rfin", "TopMetal2", 60.0, 10.0, 1e-11,
+                             drawn[name]) for name in order}
+    nodes = {name: extract.Node(name, "rfin", "TopMetal2", x, 0.0)
+             for name, x in (("a", 20.0), ("b", 70.0), ("c", 0.0),
+                             ("d", 100.0))}
+    lines = [".subckt spdt_ka rfin vss", "R1 a b 0.1", "R2 c a 0.1",
+             "R3 b d 0.1"]
+    placed = {item.row.name: item.resistors for item in
+              strap_analysis.place(rows, lines, nodes, {"rfin"}, {})}
+    assert placed == {"first": (1, 2), "second": (3,)}
 
 
 # ----------------------------------------------------------------------------

@@ -139,13 +139,25 @@ def test_missing_reference_fails():
 
 
 def test_pending_list_read(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("spdt_ka:spec:isolation  signoff's own row\n"
+    path = tmp_path / "check-straps.pending"
+    path.write_text("# comment\n\n"
                     "check-straps:own:isolation  15.6 dB, the ground bar\n")
     assert strap_check.listed(path) == {
         "check-straps:own:isolation": "15.6 dB, the ground bar"}
-    with pytest.raises(StrapCheckError, match="cannot read pending"):
-        strap_check.listed(tmp_path / "missing")
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "spdt_ka:spec:isolation  a row of signoff's list\n",
+    "check-straps:own:isolation\n",
+    "check-straps:own:isolation  one\ncheck-straps:own:isolation  two\n",
+])
+def test_bad_pending_list_fails(tmp_path, text):
+    path = tmp_path / "check-straps.pending"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(StrapCheckError, match="check-straps.pending"):
+        strap_check.listed(path)
 
 
 # ----------------------------------------------------------------------------

@@ -56,6 +56,19 @@ fault):
 
     make check-loss
 
+Rerun the S-parameter benches with the inductance of every strap and
+ground return added to the extraction, at the nine points and under two
+port references, against the specification's rows (its misses stand in
+`signoff/check-straps.pending`, which CI prints after `signoff/pending`):
+
+    make check-straps
+
+Remake the tables and plots of the datasheet (`doc/spdt_ka.rst`) from a
+build on which `make signoff` and `make check-straps` have run, naming the
+CI run that made it:
+
+    make datasheet RUN="CI run of 1234abc, 2026-12-23, two cores"
+
 Refit the spiral model's Wheeler coefficients, copy the printed K1 and K2
 into `abirs/spiral_model.py`, and rewrite the SPICE model:
 
@@ -91,5 +104,5 @@ prints.
 | `designs/` | design files read by `abirs build` |
 | `benches/` | ngspice testbenches that signoff runs |
 | `signoff/` | the sign-off configuration `spdt_ka.toml`, the locked limits and the pending list |
-| `doc/` | method, datasheets and the design review |
+| `doc/` | method, datasheets and the design review; `doc/spdt_ka/` holds the datasheet's generated tables |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` |
