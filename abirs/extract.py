@@ -96,7 +96,7 @@ def has_spiral(gds: Path, cell: str) -> bool:
 # Readers
 # ----------------------------------------------------------------------------
 
-def _logical_lines(text: str) -> list[str]:
+def logical_lines(text: str) -> list[str]:
     lines = []
     for raw in text.splitlines():
         stripped = raw.strip()
@@ -382,7 +382,7 @@ def rc_netlist(path: Path, cell: str, ports: list[str],
     if not path.is_file():
         raise ExtractionError(f"{cell}: RC netlist missing: {path}")
     try:
-        lines = _logical_lines(path.read_text())
+        lines = logical_lines(path.read_text())
     except ExtractionError as error:
         raise ExtractionError(f"{cell}: {path}: {error}") from error
     body, found, closed = [], None, False

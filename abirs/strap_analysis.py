@@ -364,7 +364,7 @@ def netlist(extraction: Path, table: Path, node_table: Path,
     grounds = read_grounds(ground_table)
     ports, terminals = schematic_nets(schematic)
     try:
-        lines = extract._logical_lines(Path(extraction).read_text())
+        lines = extract.logical_lines(Path(extraction).read_text())
     except (OSError, UnicodeDecodeError, extract.ExtractionError) as error:
         raise StrapAnalysisError(f"{extraction}: cannot read extraction: "
                                  f"{error}") from error

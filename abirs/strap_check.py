@@ -19,13 +19,13 @@ from pathlib import Path
 
 from abirs import bench, strap_analysis, straps
 
-BENCHES  = ("sp_through", "sp_isolate")
-PLAIN    = "none"          # the extraction alone, for comparison only
-NO_STRAP = "none"          # the reference alone, in the table of each strap
-ALONE_TEMP = 27.0
-KEY      = "check-straps"
-HEADER   = ("reference", "corner", "temp", "row", "value", "bound",
-            "limit", "margin", "status")
+BENCHES    = ("sp_through", "sp_isolate")
+PLAIN      = "none"        # the extraction alone, for comparison only
+NO_STRAP   = "none"        # the reference alone, in the table of each strap
+ALONE_TEMP = 27.0          # C, each strap alone at the first corner
+KEY        = "check-straps"
+HEADER     = ("reference", "corner", "temp", "row", "value", "bound",
+              "limit", "margin", "status")
 
 
 class StrapCheckError(ValueError):
@@ -209,10 +209,12 @@ def listed(pending: Path) -> dict[str, str]:
 
 
 def worst(results: list[Result]) -> Result:
-    """Least margin; the first of equal ones."""
+    """Least margin, a value that is not a number first; the first of
+    equal ones."""
     if not results:
         raise StrapCheckError("no results to judge")
-    return min(results, key=lambda result: result.margin)
+    return min(results, key=lambda result: result.margin
+               if math.isfinite(result.margin) else -math.inf)
 
 
 def judge(results: list[Result], pending: dict[str, str]

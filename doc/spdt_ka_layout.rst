@@ -99,7 +99,8 @@ signal passes rfin_m1, ant_m1 and ant_pad, 64 pH in self terms and about
 twice), which the table does not sum. The ground bus and the bar between the
 ground pads are ground returns, listed so that the strap analysis can carry
 them. The signed-off extraction carries the straps' resistance and
-capacitance but no inductance.
+capacitance but no inductance, which the strap analysis adds (the datasheet
+of spdt_ka, section 5).
 
 4 Pads, ground and controls
 ===========================

@@ -80,6 +80,13 @@ def test_worst_in_both_orders():
         strap_check.worst([])
 
 
+def test_worst_takes_not_a_number():
+    broken = Result("own", "ff", -40, ISOLATION, float("nan"))
+    low = Result("own", "ss", 125, ISOLATION, 10.0)
+    assert strap_check.worst([low, broken]) is broken
+    assert strap_check.worst([broken, low]) is broken
+
+
 # ----------------------------------------------------------------------------
 # Pending rows
 # ----------------------------------------------------------------------------
