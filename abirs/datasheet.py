@@ -10,12 +10,12 @@ import argparse
 import csv
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from abirs import design as design_file
+from abirs import limits as limits_file
 from abirs import rf, spiral_model, strap_analysis, strap_check
 from abirs.post import p1db, switching, waveform
 
@@ -84,12 +84,11 @@ def _met(row: dict, value: float) -> bool:
     return value <= row["max"]
 
 
-def spec_rows(limits: Path) -> list[dict]:
+def spec_rows(path: Path) -> list[dict]:
     try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{limits}: cannot read limits: {error}") \
-            from error
+        data = limits_file.load(path)
+    except limits_file.LimitError as error:
+        raise DatasheetError(str(error)) from error
     return [row for row in data.get("spec", []) if "name" in row]
 
 
@@ -168,12 +167,7 @@ SPDT_ROLE = {"M1": "series, antenna arm", "M2": "shunt, antenna arm",
 
 def strap_tables(build: Path) -> tuple[list[str], list[str]]:
     """The straps as placed on the extraction, and each strap alone."""
-    inputs = dict(extraction=build / "pex" / "spdt_ka.spice",
-                  table=build / "straps" / "spdt_ka.csv",
-                  node_table=build / "pex" / "spdt_ka_nodes.csv",
-                  ground_table=build / "straps" / "spdt_ka_grounds.csv",
-                  schematic=build / "netlist" / "spdt_ka.spice")
-    _, placed = strap_analysis.netlist(**inputs)
+    _, placed = strap_analysis.netlist(**strap_analysis.inputs(build))
     body = [[item.row.name, item.row.net, item.row.layer,
              f"{item.row.length:.1f}", f"{item.row.width:.1f}",
              f"{item.row.inductance * 1e12:.1f}",

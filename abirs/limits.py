@@ -13,16 +13,21 @@ class LimitError(ValueError):
     pass
 
 
-def spec_bound(path: Path, row: str, bound: str) -> float:
-    """The min or max of one [[spec]] row; every error names the file."""
+def load(path: Path) -> dict:
+    """The whole limits file; every error names the file."""
     path = Path(path)
     if not path.is_file():
         raise LimitError(f"{path}: limits file not found")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise LimitError(f"{path}: not a readable TOML file: {error}") \
             from error
+
+
+def spec_bound(path: Path, row: str, bound: str) -> float:
+    """The min or max of one [[spec]] row; every error names the file."""
+    data = load(path)
     rows = [spec for spec in data.get("spec", [])
             if isinstance(spec, dict) and spec.get("name") == row]
     if len(rows) != 1:

@@ -339,6 +339,15 @@ def ground_nodes(grounds: list[Ground], nodes: dict[str, Node]
 # Netlist
 # ----------------------------------------------------------------------------
 
+def inputs(build: Path, design: str = "spdt_ka") -> dict[str, Path]:
+    """The files of a build that netlist() reads, by keyword."""
+    return dict(extraction=build / "pex" / f"{design}.spice",
+                table=build / "straps" / f"{design}.csv",
+                node_table=build / "pex" / f"{design}_nodes.csv",
+                ground_table=build / "straps" / f"{design}_grounds.csv",
+                schematic=build / "netlist" / f"{design}.spice")
+
+
 REFERENCES = {
     "own":     "each port at its own ground, ant at both GSG ground pads",
     "vss_pin": "both ports at the vss pin, as the signed-off benches",

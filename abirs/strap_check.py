@@ -12,12 +12,12 @@
 import csv
 import math
 import os
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from abirs import bench, strap_analysis, straps
+from abirs import limits as limits_file
 
 BENCHES    = ("sp_through", "sp_isolate")
 PLAIN      = "none"        # the extraction alone, for comparison only
@@ -72,10 +72,9 @@ def spec(path: Path) -> tuple[list[tuple[str, float]], list[Row]]:
     """Corners (name, vdd) and the S-parameter rows of a limits file."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise StrapCheckError(f"{path}: cannot read limits: {error}") \
-            from error
+        data = limits_file.load(path)
+    except limits_file.LimitError as error:
+        raise StrapCheckError(str(error)) from error
     corners = []
     for corner in data.get("corner", []):
         try:
@@ -298,12 +297,8 @@ def check(build: Path = Path("build"), design: str = "spdt_ka",
     """make check-straps; returns the verdict and the report lines."""
     folder = build / "check-straps"
     folder.mkdir(parents=True, exist_ok=True)
-    extraction = build / "pex" / f"{design}.spice"
-    inputs = dict(extraction=extraction,
-                  table=build / "straps" / f"{design}.csv",
-                  node_table=build / "pex" / f"{design}_nodes.csv",
-                  ground_table=build / "straps" / f"{design}_grounds.csv",
-                  schematic=build / "netlist" / f"{design}.spice")
+    inputs = strap_analysis.inputs(build, design)
+    extraction = inputs["extraction"]
     corners, rows = spec(limits)
     listed_rows = listed(pending)
 

@@ -2,7 +2,6 @@
 # test_strap_analysis.py   strap inductance in stand-in extractions
 # ----------------------------------------------------------------------------
 
-import cmath
 import math
 import shutil
 from pathlib import Path
@@ -17,12 +16,7 @@ Z0 = 50.0
 OMEGA = 2 * math.pi * 30e9
 
 
-def inputs(build: Path) -> dict:
-    return dict(extraction=build / "pex" / "spdt_ka.spice",
-                table=build / "straps" / "spdt_ka.csv",
-                node_table=build / "pex" / "spdt_ka_nodes.csv",
-                ground_table=build / "straps" / "spdt_ka_grounds.csv",
-                schematic=build / "netlist" / "spdt_ka.spice")
+inputs = strap_analysis.inputs
 
 
 def loss_30g(tmp_path: Path, case: str, reference: str) -> float:
