@@ -75,7 +75,7 @@ check-loss: env
 	$(PY) -m abirs check-loss
 
 # S-parameter rows with the strap and ground-return inductance added to the
-# project's extraction; misses are listed in signoff/check-straps.pending
+# project's extraction; misses are listed in signoff/pending
 check-straps: env
 	$(PY) -m abirs check-straps
 

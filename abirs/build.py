@@ -4,13 +4,14 @@
 
 import shutil
 import tempfile
+from collections.abc import Callable
 from pathlib import Path
 
 import klayout.db as db
 
 from abirs import design as design_file
-from abirs import (extract, junctions, limits, netlist, spiral_model,
-                   strap_analysis, straps)
+from abirs import (extract, junctions, limits, netlist, progress,
+                   spiral_model, strap_analysis, straps)
 from abirs.checks import spiral_check
 from abirs.layout import kit_pcells
 from abirs.layout import spdt as spdt_layout
@@ -137,12 +138,14 @@ def extract_cell(name: str, gds: Path, schematic: Path, scratch: Path,
 # Build
 # ----------------------------------------------------------------------------
 
-def build(design_path: Path, root: Path = Path(".")) -> list[str]:
-    """Build every cell of a design file; nothing is written on failure."""
+def build(design_path: Path, root: Path = Path("."),
+          say: Callable[[str], None] | None = None) -> list[str]:
+    """Build every cell of a design file; nothing is written on failure.
+    Each report line goes to say as it is made."""
     design = design_file.load(design_path)
     build_dir = root / "build"
     staging = Path(tempfile.mkdtemp(prefix="abirs-build-"))
-    report = []
+    report = progress.Report(say)
     try:
         for folder in OUTPUTS:
             (staging / folder).mkdir()
@@ -162,7 +165,8 @@ def build(design_path: Path, root: Path = Path(".")) -> list[str]:
                     plan = spdt_layout.floorplan(item, limits.area_limit())
                 except (spdt_layout.FloorplanError,
                         limits.LimitError) as error:
-                    raise BuildError(f"{name}: {error}") from error
+                    raise BuildError(f"{design_path}: [{name}]: {error}") \
+                        from error
                 x1, y1, x2, y2 = plan.box
                 report.append(f"{name}: floorplan {x2 - x1:.1f} by "
                               f"{y2 - y1:.1f} um, {plan.area:.0f} um2")
@@ -197,4 +201,4 @@ def build(design_path: Path, root: Path = Path(".")) -> list[str]:
         shutil.move(str(scratch), kpex_keep)
     finally:
         shutil.rmtree(staging, ignore_errors=True)
-    return report
+    return list(report)

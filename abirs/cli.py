@@ -4,7 +4,10 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
+
+from abirs.progress import say
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -26,7 +29,7 @@ def main(argv: list[str] | None = None) -> int:
                                  help="S-parameter rows with the straps")
     straps.add_argument("--build", type=Path, default=Path("build"))
     straps.add_argument("--pending", type=Path,
-                        default=Path("signoff/check-straps.pending"))
+                        default=Path("signoff/pending"))
     straps.add_argument("--jobs", type=int, help="default: the cores given")
 
     run = commands.add_parser("bench", help="one bench on an extraction")
@@ -43,12 +46,16 @@ def main(argv: list[str] | None = None) -> int:
 
     if arguments.command == "build":
         from abirs.build import build as run_build
+        start = time.monotonic()
         try:
-            for line in run_build(arguments.design):
-                print(line)
+            lines = run_build(arguments.design, say=say)
         except Exception as error:
             print(f"abirs build: error: {error}", file=sys.stderr)
             return 2
+        cells = [line.partition(":")[0] for line in lines
+                 if "kpex RC extraction" in line]
+        say(f"abirs build {arguments.design}: {', '.join(cells)} built and "
+            f"extracted in {time.monotonic() - start:.0f} s")
     elif arguments.command == "check-loss":
         from abirs.bench import check_loss
         try:
@@ -61,20 +68,23 @@ def main(argv: list[str] | None = None) -> int:
         return 0 if passed else 1
     elif arguments.command == "check-straps":
         from abirs.strap_check import check
+        start = time.monotonic()
         try:
             passed, lines = check(arguments.build,
                                   pending=arguments.pending,
-                                  jobs=arguments.jobs)
+                                  jobs=arguments.jobs, say=say)
         except Exception as error:
             print(f"check-straps: error: {error}", file=sys.stderr)
             return 2
-        print("\n".join(lines))
+        missed = sum("missed at" in line for line in lines)
+        say(f"check-straps: {missed} rows missed, "
+            f"{time.monotonic() - start:.0f} s")
         if not passed:
-            print("check-straps: FAIL")
+            say("check-straps: FAIL")
         elif any(line.endswith("(listed)") for line in lines):
-            print("check-straps: OPEN, every miss is on the pending list")
+            say("check-straps: OPEN, every miss is on the pending list")
         else:
-            print("check-straps: PASS")
+            say("check-straps: PASS")
         return 0 if passed else 1
     elif arguments.command == "bench":
         from abirs import bench

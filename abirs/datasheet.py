@@ -78,10 +78,24 @@ def _limit(row: dict) -> str:
     return "none"
 
 
-def _met(row: dict, value: float) -> bool:
+def margin(row: dict, value: float) -> float:
+    """Distance inside the limit, negative outside it; not a number when
+    the value is not."""
     if "min" in row:
-        return value >= row["min"]
-    return value <= row["max"]
+        return value - row["min"]
+    return row["max"] - value
+
+
+def _met(row: dict, value: float) -> bool:
+    return margin(row, value) >= 0
+
+
+def worst(row: dict, figures: list[float]) -> float:
+    """The figure of least margin; a value that is not a number first."""
+    if not figures:
+        raise DatasheetError(f"{row['name']}: no figure to judge")
+    return min(figures, key=lambda figure: margin(row, figure)
+               if np.isfinite(figure) else -np.inf)
 
 
 def spec_rows(path: Path) -> list[dict]:
@@ -114,19 +128,21 @@ def point_table(rows: list[dict], value) -> list[str]:
     """Rows of the specification against the nine points; value(row,
     corner, temp) gives a figure or None."""
     header = ["Row", "Limit", *(f"{corner} {temp}" for corner, temp in POINTS),
-              "Status"]
+              "Worst", "Margin", "Status"]
     body = []
     for row in rows:
         figures = [value(row, corner, temp) for corner, temp in POINTS]
         known = [figure for figure in figures if figure is not None]
         if not known:
             continue
+        low = worst(row, known)
         met = all(_met(row, figure) for figure in known)
         status = ("met" if met else "missed") + \
             (" (stretch)" if row.get("stretch") else "")
         body.append([row["name"], f"{_limit(row)} {row.get('unit', '')}"
                      .strip(), *("" if figure is None else f"{figure:.2f}"
-                                 for figure in figures), status])
+                                 for figure in figures),
+                     f"{low:.2f}", f"{margin(row, low):+.2f}", status])
     return simple_table(header, body)
 
 

@@ -25,6 +25,7 @@ SHARED_KEYS = {"length": float, "resistor_width": float, "rg_length": float,
 DEVICE_KEYS = {"fingers": int, "finger_width": float}
 LOAD_KEYS = {"width": float, "length": float}
 DEVICES = ("m1", "m2", "m3", "m4")
+SHUNTS  = ("m2", "m4")     # drawn with a source at both outer edges
 SPIRALS = ("l1", "l2", "l3", "l4")
 
 
@@ -106,6 +107,10 @@ def spdt_from(table: dict, where: str) -> Switch:
         if name not in table:
             raise DesignError(f"{where}: missing table {name}")
         values = _fields(table[name], DEVICE_KEYS, f"{where}.{name}")
+        if name in SHUNTS and values["fingers"] % 2:
+            raise DesignError(f"{where}.{name}.fingers: a shunt device needs "
+                              "an even count, so that both outer diffusions "
+                              f"are grounded sources (got {values['fingers']})")
         devices[name.upper()] = switch_from(dict(shared, **values),
                                             f"{where}.{name}")
     spirals = {}
@@ -126,9 +131,16 @@ def load(path: Path) -> dict:
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: design file not found")
+    raw = path.read_bytes()
     try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw[:error.start].count(b"\n") + 1
+        raise DesignError(f"{path}:{line}: byte 0x{raw[error.start]:02x} "
+                          "is not UTF-8") from error
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not a readable TOML file: {error}") \
             from error
     known = {"spiral_test", "switch_cell", "spdt_ka"}

@@ -115,8 +115,12 @@ def figures(network: TwoPort, state: str) -> dict[str, float]:
 def measure(folder: Path, state: str) -> dict[str, float]:
     """Figures of one sp bench run; writes its Touchstone file beside it."""
     bench = f"sp_{state}"
-    network = read_wrdata(Path(folder) / f"{bench}.dat")
-    found = figures(network, state)
+    path = Path(folder) / f"{bench}.dat"
+    network = read_wrdata(path)
+    try:
+        found = figures(network, state)
+    except RFError as error:
+        raise RFError(f"{path}: {error}") from error
     write_touchstone(Path(folder) / f"spdt_ka_{state}.s2p", network,
                      f"spdt_ka {bench}, written by abirs.rf")
     return found

@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import contextlib
 import csv
 import math
 import os
 import sys
+import time
 from collections import defaultdict
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -354,13 +356,21 @@ def solve_grid(widths: Sequence[float] | None = None,
     widths = FIT_WIDTHS if widths is None else widths
     gaps = FIT_GAPS if gaps is None else gaps
     points = [(w, s) for w in widths for s in gaps]
-    if workers > 1:
-        with ProcessPoolExecutor(workers) as pool:
-            bundles = list(pool.map(_bundle_samples, points))
-            singles = list(pool.map(_single_samples, widths))
-    else:
-        bundles = [_bundle_samples(point) for point in points]
-        singles = [_single_samples(w) for w in widths]
+    began = time.monotonic()
+    with (ProcessPoolExecutor(workers) if workers > 1
+          else contextlib.nullcontext()) as pool:
+        solve = map if pool is None else pool.map
+        bundles = []
+        for found in solve(_bundle_samples, points):
+            bundles.append(found)
+            if len(bundles) % len(gaps) == 0:
+                print(f"fit: w {points[len(bundles) - 1][0]:g} um at "
+                      f"{len(gaps)} gaps solved, {len(bundles)} of "
+                      f"{len(points)} points, "
+                      f"{time.monotonic() - began:.0f} s", flush=True)
+        singles = list(solve(_single_samples, widths))
+        print(f"fit: single tracks at {len(widths)} widths solved, "
+              f"{time.monotonic() - began:.0f} s", flush=True)
     samples = [item for group in bundles + singles for item in group]
 
     # crossings from the solved extensions
@@ -530,13 +540,25 @@ def write_fit_table(path: Path, samples: Sequence[Sample], result: Fit,
                 f"{(fitted / item.value - 1) * 100:.3f}"])
 
 
+def summary(errors: dict[str, float], seconds: float) -> str:
+    """Closing line of the fit, with its largest error."""
+    if not errors:
+        raise ValueError("the fit reported no errors")
+    worst = max(errors, key=errors.get)
+    return (f"fit: {len(FIT_WIDTHS) * len(FIT_GAPS)} points in "
+            f"{len(FIT_WIDTHS)} groups, largest error "
+            f"{errors[worst] * 100:.2f} % ({worst}), {seconds:.0f} s")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m abirs.spiral_capacitance")
     parser.add_argument("--fit", type=Path, metavar="PATH", required=True,
                         help="refit the coefficients and write the fit table")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int,
+                        default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
+    began = time.monotonic()
     samples = solve_grid(workers=args.workers)
     result = fit(samples)
     command = f"python -m abirs.spiral_capacitance --fit {args.fit}"
@@ -550,6 +572,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"largest error {quantity} {value * 100:.2f} %")
     for quantity, value in spreads(samples).items():
         print(f"spread between positions {quantity} {value * 100:.2f} %")
+    print(summary(result.errors, time.monotonic() - began), flush=True)
     return 0
 
 

@@ -4,19 +4,19 @@
 # make check-straps: sp_through and sp_isolate on the extraction with the
 # straps of abirs.strap_analysis, under each port reference, at every corner
 # and temperature of the specification, judged against its binding rows.
-# A miss fails unless signoff/check-straps.pending lists it under
+# A miss fails unless signoff/pending lists it under
 # check-straps:REFERENCE:ROW, and a listed row that no point misses fails
-# too, so that the list is kept. The rows cannot stand in signoff/pending,
-# whose lock check takes only the locked rows.
+# too, so that the list is kept. The other rows of that list are signoff's.
 
 import csv
 import math
 import os
-from concurrent.futures import ProcessPoolExecutor
+from collections.abc import Callable
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from abirs import bench, strap_analysis, straps
+from abirs import bench, progress, strap_analysis, straps
 from abirs import limits as limits_file
 
 BENCHES    = ("sp_through", "sp_isolate")
@@ -118,13 +118,25 @@ def _run(job: tuple) -> tuple[tuple, dict[str, float]]:
                           vdd)
 
 
-def _pool(work: list[tuple], jobs: int) -> dict[tuple, dict[str, float]]:
+def _pool(work: list[tuple], jobs: int,
+          say: Callable[[str], None] | None = None
+          ) -> dict[tuple, dict[str, float]]:
+    found = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return dict(pool.map(_run, work))
+        for count, future in enumerate(as_completed(
+                [pool.submit(_run, job) for job in work]), 1):
+            key, figures = future.result()
+            found[key] = figures
+            if say:
+                words = [f"{part:g} C" if isinstance(part, float)
+                         else str(part) for part in key]
+                say(f"  run {count} of {len(work)}: {' '.join(words)}")
+    return found
 
 
 def run(netlists: dict[str, Path], folder: Path, corners, rows,
-        jobs: int) -> list[Result]:
+        jobs: int, say: Callable[[str], None] | None = None
+        ) -> list[Result]:
     """Both benches for every reference, corner and temperature, one
     ngspice run a worker."""
     temps = sorted({temp for row in rows for temp in row.temps})
@@ -137,7 +149,7 @@ def run(netlists: dict[str, Path], folder: Path, corners, rows,
                                  str(netlist), str(folder / reference / name
                                                    / f"{corner}_{temp:g}"),
                                  corner, temp, vdd))
-    found = _pool(work, jobs)
+    found = _pool(work, jobs, say)
 
     results = []
     for reference in netlists:
@@ -155,7 +167,9 @@ def run(netlists: dict[str, Path], folder: Path, corners, rows,
 
 
 def alone(inputs: dict, folder: Path, corner: tuple[str, float],
-          rows: list[Row], jobs: int) -> list[tuple[str, str, Row, float]]:
+          rows: list[Row], jobs: int,
+          say: Callable[[str], None] | None = None
+          ) -> list[tuple[str, str, Row, float]]:
     """Each strap alone, and none, under each reference at the first
     corner and 27 C: (reference, strap, row, value)."""
     names = list(straps.read_csv(inputs["table"]))
@@ -172,7 +186,7 @@ def alone(inputs: dict, folder: Path, corner: tuple[str, float],
                 work.append(((reference, strap, name), name,
                              str(place / "straps.spice"), str(place / name),
                              corner[0], ALONE_TEMP, corner[1]))
-    found = _pool(work, jobs)
+    found = _pool(work, jobs, say)
     return [(reference, strap, row, found[(reference, strap, row.bench)]
              [row.figure])
             for reference in strap_analysis.REFERENCES
@@ -185,8 +199,8 @@ def alone(inputs: dict, folder: Path, corner: tuple[str, float],
 # ----------------------------------------------------------------------------
 
 def listed(pending: Path) -> dict[str, str]:
-    """Rows of the strap analysis's pending list, key to reason; other
-    lines are refused."""
+    """The strap analysis's rows of the pending list, key to reason; the
+    rows under other keys are signoff's and are left to it."""
     try:
         text = Path(pending).read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -194,10 +208,10 @@ def listed(pending: Path) -> dict[str, str]:
                               f"{error}") from error
     rows = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
         key, _, reason = line.strip().partition(" ")
-        if not key.startswith(f"{KEY}:") or not reason.strip():
+        if not key.startswith(f"{KEY}:"):
+            continue
+        if key.count(":") != 2 or not reason.strip():
             raise StrapCheckError(f"{pending} line {number}: expected "
                                   f"'{KEY}:REFERENCE:ROW reason'")
         if key in rows:
@@ -292,9 +306,12 @@ def write_alone(path: Path, found: list[tuple[str, str, Row, float]],
 
 def check(build: Path = Path("build"), design: str = "spdt_ka",
           limits: Path = Path("signoff/spdt_ka.limits.toml"),
-          pending: Path = Path("signoff/check-straps.pending"),
-          jobs: int | None = None) -> tuple[bool, list[str]]:
-    """make check-straps; returns the verdict and the report lines."""
+          pending: Path = Path("signoff/pending"),
+          jobs: int | None = None,
+          say: Callable[[str], None] | None = None
+          ) -> tuple[bool, list[str]]:
+    """make check-straps; returns the verdict and the report lines, each
+    handed to say as it is made, with a line a finished run."""
     folder = build / "check-straps"
     folder.mkdir(parents=True, exist_ok=True)
     inputs = strap_analysis.inputs(build, design)
@@ -303,7 +320,7 @@ def check(build: Path = Path("build"), design: str = "spdt_ka",
     listed_rows = listed(pending)
 
     netlists = {PLAIN: extraction}
-    report = []
+    report = progress.Report(say)
     for reference in strap_analysis.REFERENCES:
         text, placed = strap_analysis.netlist(**inputs, reference=reference)
         path = folder / f"{design}_{reference}.spice"
@@ -313,15 +330,19 @@ def check(build: Path = Path("build"), design: str = "spdt_ka",
                       f", {len(placed)} straps, written to {path}")
 
     jobs = jobs or len(os.sched_getaffinity(0))
-    results = run(netlists, folder, corners, rows, jobs)
+    report.append(f"both benches on {len(netlists)} netlists at "
+                  f"{len(corners)} corners, {jobs} workers")
+    results = run(netlists, folder, corners, rows, jobs, say)
     write_table(folder / "figures.csv", results,
                 f"{extraction} and {inputs['table']}")
     passed, lines = judge([result for result in results
                            if result.reference != PLAIN], listed_rows)
     report += lines
+    report.append(f"each strap alone at {corners[0][0]} and "
+                  f"{ALONE_TEMP:g} C")
     write_alone(folder / "alone.csv", alone(inputs, folder, corners[0],
-                                           rows, jobs),
+                                           rows, jobs, say),
                 f"{extraction} and {inputs['table']}")
     report.append(f"wrote {folder / 'figures.csv'} and "
                   f"{folder / 'alone.csv'}")
-    return passed, report
+    return passed, list(report)

@@ -718,14 +718,20 @@ def _ladder_job(job: tuple[str, Spiral, str, Path]) -> Row:
 def compare(folder: Path, workers: int = 1,
             table=TABLE) -> list[Row]:
     """Model and both ladder cases of every geometry, one ngspice thread a
-    run, each run in its own folder."""
+    run, each run in its own folder. Prints a line as each ladder ends."""
     from concurrent.futures import ProcessPoolExecutor
 
     jobs = [(name, spiral, case,
              Path(folder) / f"{name.replace(' ', '_')}_{case}")
             for name, spiral in table for case in CASES]
+    began = time.monotonic()
+    ladders = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        ladders = list(pool.map(_ladder_job, jobs))
+        for row in pool.map(_ladder_job, jobs):
+            ladders.append(row)
+            print(f"table: {row.name}, {row.source}, SRF grounded "
+                  f"{_ghz(row.grounded)}, {len(ladders)} of {len(jobs)}, "
+                  f"{time.monotonic() - began:.0f} s", flush=True)
     rows = []
     for index, (name, spiral) in enumerate(table):
         rows.append(model_row(name, spiral))
@@ -779,6 +785,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     if arguments.table is not None:
         folder = arguments.folder or Path("build/winding_ladder/table")
+        began = time.monotonic()
         try:
             rows = compare(folder, arguments.workers)
         except (ValueError, RuntimeError) as error:
@@ -788,6 +795,10 @@ def main(argv: list[str] | None = None) -> int:
                    f"{arguments.table}")
         arguments.table.write_text("\n".join(table_lines(rows, command))
                                    + "\n")
+        ladders = sum(row.source != "model" for row in rows)
+        print(f"table: {len(rows) - ladders} spirals against {ladders} "
+              f"ladders, written to {arguments.table}, "
+              f"{time.monotonic() - began:.0f} s", flush=True)
         return 0
     sizes = (arguments.w, arguments.s, arguments.d, arguments.turns)
     if any(value is None for value in sizes):

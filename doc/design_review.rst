@@ -6,13 +6,21 @@ The plan of Abirs was reviewed before any design work, two further cases
 came from a second reading of the plan and the specification, the central
 cells were reviewed once they had landed, and the first layout of the whole
 switch was reviewed twice, first because its floorplan departs from the
-plan's and then by held-out decks. Each finding below gives the failing
-case, its severity, the fix (or the reason for none) and the test or run
-that covers it. The state column says what the present build does about
-it: closed, open (with the issue that will close it), or partly closed.
-The issues are named by their subject: the spiral capacitance issue, the
-spiral model issue, the feed and ground issue (the feed spiral LF, ground
-pins at rfin and a slotted ground plane) and the sizing issue.
+plan's and then by held-out decks. A third review followed the capacitance
+repair. Each finding below gives the failing case, its severity, the fix
+(or the reason for none) and the test or run that covers it. The state
+column says what the present build does about it: closed, open (with the
+issue that will close it), or partly closed. The issues are named by their
+subject: the spiral capacitance issue, the spiral model issue, the surface
+node issue (the spiral substrate as coupled surface nodes), the same-layer
+coupling issue (the coupling that kpex leaves out), the feed and ground
+issue (the feed spiral LF, ground pins at rfin and a slotted ground
+plane), the sizing issue (the sizing by the paper's steps), the robust
+search issue and the crossing study. A figure of the project's own runs
+names the run that made it. The .ci/run of f5c9233 is a run of ``.ci/run``
+on a clean clone of f5c9233 on 2026-12-23 (four cores), whose build also
+made the datasheet of spdt_ka. A figure in the failing case column without
+a run is the reviewer's own, from the review's decks.
 
 1 Findings of the plan review
 =============================
@@ -74,8 +82,8 @@ The findings R1 to R9 are listed in the following table.
      - RN feeds each well, and Coff and the terminal capacitances come from
        the cell_ac bench on the extracted cell.
      - cell_ac in ``signoff run signoff/spdt_ka.toml`` (Coff 23.4 to
-       24.0 fF over the corners), and sp_through and sp_isolate of spdt_ka
-       at the nine points.
+       24.0 fF over the corners in the .ci/run of f5c9233), and sp_through
+       and sp_isolate of spdt_ka at the nine points.
      - open (sizing issue)
    * - R5
      - Strap inductance is in no netlist that signoff accepts; 0.2 nH per
@@ -84,23 +92,25 @@ The findings R1 to R9 are listed in the following table.
      - Straps held to about 0.05 nH, ``abirs.straps`` and the strap
        analysis.
      - ``make check-straps`` in CI, ``tests/test_strap_analysis.py``
-     - partly closed. The strap analysis carries every strap (28 pH at
-       most on a signal strap) and is in CI. Its return-loss misses are
-       listed with signoff's (sizing issue).
+     - partly closed. The strap analysis carries every strap (at most
+       28 pH drawn and 29 pH as placed on a signal strap, in the .ci/run of
+       f5c9233) and is in CI. Its return-loss misses stand in
+       signoff/pending (sizing issue).
    * - R6
      - The loss half of the shunt-short fault cannot be caught by signoff's
        spec, because signoff refuses an extraction that differs from the
        schematic.
      - high
      - The command form ``make check-loss``.
-     - the fault entry shunt_short_loss of spdt_ka, caught in CI (31.97 dB
-       at 30 GHz at tt on the faulted copy, run by ``make check-loss``)
+     - the fault entry shunt_short_loss of spdt_ka, caught in CI (31.99 dB
+       at 30 GHz at tt on the faulted copy in the .ci/run of f5c9233, run
+       by ``make check-loss``)
      - closed
    * - R7
      - The area row is a bounding box, so an in-line plan fails it.
      - medium
      - A dimensioned, stacked floorplan at 100 um pad pitch.
-     - the area row of spdt_ka (99386 um2 in CI)
+     - the area row of spdt_ka (99386 um2 in the .ci/run of f5c9233)
      - closed
    * - R8
      - A strap-open fault cut only in TopMetal2 leaves the net whole.
@@ -161,13 +171,15 @@ Both cases held for the plan. They are listed in the following table.
      - ``tests/test_build.py``: removing all but one drain TopVia1 cut of the
        switch cell raises its on resistance from 13.38 to 15.62 Ohm.
        ``tests/test_spiral_extraction.py`` on spiral_test, spiral_ac at
-       33 GHz: one of four TopVia2 cuts left in lead LA raises Re(Z) by
-       0.914 Ohm (hand figure 0.825 Ohm); lead LA drawn twice as long
-       raises it by 0.0180 Ohm (hand figure 0.0180 Ohm, wiring capacitors
-       left out); the extraction reads 26.451 Ohm against 26.453 Ohm for
-       the model with the hand-calculated leads; a lost lead end, a
-       missing or garbled kpex netlist and a spiral off its lead ends each
-       end the build with a message naming the cell.
+       33 GHz, as printed in the pytest run of the spiral capacitance
+       landing (section 2.3 of the method document): one of four TopVia2
+       cuts left in lead LA raises Re(Z) by 0.900 Ohm (hand figure
+       0.825 Ohm); lead LA drawn twice as long raises it by 0.0225 Ohm
+       (hand figure 0.0225 Ohm, wiring capacitors left out); the
+       extraction reads 38.286 Ohm against 38.289 Ohm for the model with
+       the hand-calculated leads. A lost lead end, a missing or garbled
+       kpex netlist and a spiral off its lead ends each end the build with
+       a message naming the cell.
      - closed (the whole switch takes the same route when it is laid
        out)
 
@@ -294,9 +306,9 @@ project's. Its findings are listed in the following table.
      - Size the spirals on the extracted node capacitances (sizing step),
        and narrow the 14 um straps.
      - sp_through and sp_isolate at the nine points in CI (6.47 dB through
-       and 4.86 dB isolate at worst with the first spiral model, 5.72 and
-       4.30 dB with the repaired capacitance); both rows stand in
-       ``signoff/pending``.
+       and 4.86 dB isolate at worst with the first spiral model, in the CI
+       runs before the capacitance repair, and 5.72 and 4.30 dB in the
+       .ci/run of f5c9233); both rows stand in ``signoff/pending``.
      - open (sizing issue, feed and ground issue)
    * - W2
      - About 67 fF sits across L2 (pad 27 fF, bar 5 fF, straps and
@@ -318,8 +330,9 @@ project's. Its findings are listed in the following table.
        so that the strap analysis can put it in M2's return.
      - the strap table of the build (vss_bar), ``make check-straps``
      - partly closed. With ant at the vss pin the strap analysis gives
-       15.6 dB at worst (listed), with ant at both ground pads 18.4 dB. The
-       ground plane replaces the bar (feed and ground issue).
+       15.52 dB at worst (listed), with ant at both ground pads 18.03 dB,
+       in the .ci/run of f5c9233. The ground plane replaces the bar (feed
+       and ground issue).
    * - W4
      - rfin is labelled at the junction inside the block. A feed reaches it
        only through the 10 um channel between the series spirals (about
@@ -336,8 +349,9 @@ project's. Its findings are listed in the following table.
        The stretch row at 33 GHz misses (2.28 and 2.59 dB).
      - medium
      - As W1 and W2.
-     - sp_through at the nine points in CI (1.84 to 2.26 dB at 30 GHz; the
-       stretch row at 33 GHz reads 2.13 to 2.56 dB)
+     - sp_through at the nine points in CI (2.02 to 2.47 dB at 30 GHz; the
+       stretch row at 33 GHz reads 2.38 to 2.84 dB, in the .ci/run of
+       f5c9233)
      - open (sizing issue)
    * - W6
      - The strap table gave each strap's partial self inductance only. The
@@ -404,11 +418,12 @@ points in CI.
        analysis.
      - ``make check-straps``
      - partly closed. The strap analysis carries the bar. With ant at the
-       vss pin the bar alone takes isolation at tt and 27 C from 25.3 to
-       18.5 dB, and every strap together to 15.7 dB (15.6 dB at worst,
-       listed), while loss at 30 GHz stays near 2.0 dB. The 4.4 and 6.5 dB
-       of the held-out deck are not reproduced, and that deck was not
-       available here. The plane is the feed and ground issue.
+       vss pin the bar alone takes isolation at tt and 27 C from 24.46 to
+       18.27 dB, and every strap together to 15.62 dB (15.52 dB at worst,
+       listed), while loss at 30 GHz stays near 1.9 dB, in the .ci/run of
+       f5c9233. The 4.4 and 6.5 dB of the held-out deck are not
+       reproduced, and that deck was not available here. The plane is the
+       feed and ground issue.
    * - H4
      - Every spiral of the layout lies outside the range that the model's
        coefficients were fitted on (w 4 um, d down to 42.5 um).
@@ -553,3 +568,151 @@ points in CI.
      - Re(Z) from a small-signal transient against .ac within 3 %
      - closed. Rs is a fixed R-L ladder, held against the current solve
        within 5 % at 20, 33 and 45 GHz.
+
+6 Findings of the review of the capacitance repair
+==================================================
+
+The third review measured the benches, the strap analysis and the spiral
+capacitance after they had landed, with a fresh clone pinned to two cores,
+independent decks on the extraction, a field solution of an SG13G2
+octagon, a mutation draw (seed 20261224) and a trial as a new user would
+make it. A reader of the plan changes that followed added H23 to H26. The
+findings H19 to H29 are listed in the following table with their states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - H19
+     - The substrate branches of the spiral model reach SUB one by one, so
+       its sections couple through the silicon only by way of SUB. A field
+       solution of a two-turn octagon (w 12, s 3, d 200 um) resonates near
+       23 GHz, the model at 29.5 GHz, and the model with its branches
+       joined at 23.1 GHz. Joined, spiral_test falls from 48.3 to 42.0 GHz
+       with LB grounded and breaks the 44 GHz rule.
+     - high
+     - Surface nodes that couple the sections, with their path to SUB and
+       the lateral loss from a two-dimensional solve of the lossy silicon;
+       the ladder's substrate case takes the same nodes.
+     - the lossy solve against its lossless case, and the model against
+       the ladder with surface nodes
+     - open (surface node issue)
+   * - H20
+     - kpex 0.6.12 halves every same-layer sidewall coupling once more than
+       its edge bookkeeping needs. Two 500 um TopMetal2 bars 2.1 um apart
+       read 14.2 fF against 44.8 fF from the project's solve, and the Metal1
+       finger comb of a 56 um switch cell 3.3 fF against the kit rule's
+       6.6 fF, so Coff reads about 14 % low.
+     - high
+     - A kpex release that counts each pair once, or the missing coupling
+       added by the project's extraction (kit rule on Metal1 to Metal5 and
+       GatPoly, the solve on TopMetal1 and TopMetal2).
+     - ``tests/test_kpex_bars.py`` (the coupling of a bar pair, a listed
+       miss today) and a Metal1 comb
+     - open (same-layer coupling issue)
+   * - H21
+     - The first layout misses loss at 30 GHz at the crossing of ff
+       transistors with rppd wcs at 125 C and 1.08 V (2.52 dB by the
+       held-out decks), though it meets the row at the nine signed-off
+       points.
+     - medium
+     - That crossing is a hard constraint of the sizing, and the crossing
+       study runs it on every design.
+     - ``make crossings`` and the sizing's corners
+     - open (sizing issue, crossing study)
+   * - H22
+     - The strap analysis kept its misses in a second list, because the
+       locked pending list did not hold them.
+     - low
+     - The locked list now holds them. They stand in signoff/pending, which
+       ``make check-straps`` reads for its own keys, and CI prints the one
+       list.
+     - ``tests/test_strap_check.py`` (the strap analysis's rows read from
+       beside signoff's rows, and a garbled, doubled or unreasoned row
+       refused), ``signoff lock`` and ``make check-straps`` in CI
+     - closed
+   * - H23
+     - One surface node cannot be split at the leads. With ``postsim = 1``
+       dropping the end branches, spiral_test would read 48.3 GHz after
+       extraction against 42.0 GHz in the schematic, and eliminating the
+       node leaves a negative conductance between the leads.
+     - high
+     - Two surface nodes, one shared by the end sections and one under the
+       middle; the extraction writes the end node's network whole and
+       ``postsim = 1`` drops it whole.
+     - the extraction's spiral against the schematic's two-port
+     - open (surface node issue)
+   * - H24
+     - With joined nodes, a one-section instance gives Q 3.80 against 8.18
+       from equation 2 on spiral_test, so the 1 % check of equation 2 would
+       fail.
+     - medium
+     - Equation 2 takes the substrate branch as seen from LA.
+     - the equation 2 check of ``tests/test_spiral_model.py``
+     - open (surface node issue)
+   * - H25
+     - Holding every row over the product of corners, crossing,
+       capacitance at 0.8 and 1.2 times and grounded surface nodes leaves
+       no design (a lumped study reached -0.44 dB over the product), and
+       the plan understated the grounded node's effect (11 to 18 %).
+     - high
+     - The nine points and the crossing are hard constraints; the search
+       maximises the worst margin over the capacitance scaling and the
+       conductivity spread, each alone, and reports the grounded-node
+       margin without holding it.
+     - the robust search's report
+     - open (robust search issue)
+   * - H26
+     - The robust search costs about 16 s a point in transients, so a
+       smoke run of six trials over every case would take 34 minutes on
+       two cores.
+     - medium
+     - Spiral variants are stamped into the S-parameter rows only, P1dB and
+       switching run at the seven transistor points, and the smoke run is
+       two trials at two points.
+     - the CI time of the smoke run
+     - open (robust search issue)
+   * - H27
+     - A wrdata file cut inside its last field was read by the three
+       readers of the benches without complaint, and abirs.rf wrote a
+       Touchstone file whose S22 at 40 GHz is 0.435 + j8.7. Two other
+       errors did not name the data file.
+     - medium
+     - A row must end as ngspice ends it, and every error names the file
+       and line. The design reader also gives the line of a byte that is
+       not UTF-8, an area error names its file and key, and an odd shunt
+       finger count is refused at input.
+     - ``tests/test_rf.py``, ``tests/test_p1db.py``,
+       ``tests/test_switching.py`` and the design reader's tests
+     - closed
+   * - H28
+     - Mutation draw seed 20261224, 7 of 10 caught: the least-squares
+       solution of ``write_coupling_table`` replaced by its residuals, and
+       an empty list returned by ``datasheet.write``, survived, and
+       ``_flat`` in the spiral model was dead code.
+     - low
+     - A run of the coupling table on a small grid held to the drawn k,
+       the written files of the datasheet held to its returned list, and
+       ``_flat`` removed.
+     - ``tests/test_spiral_model.py`` and ``tests/test_datasheet.py``
+     - closed
+   * - H29
+     - Tried as a new user would, the README's ``abirs build`` was not on
+       PATH in a fresh clone, figures in the method document and in this
+       record named no run and were older than the datasheet's, the
+       datasheet's lead gave isolation as met while the strap analysis
+       misses it under vss_pin, and an odd shunt finger count was built.
+     - low
+     - README commands that run as written, with their two-core times;
+       each figure refreshed from a named run or marked as the figure of
+       the run that made it; a worst figure and margin for every row of
+       the datasheet; the odd count refused.
+     - each README command run on a fresh clone with an empty HOME; the
+       design reader's tests
+     - closed

@@ -963,15 +963,17 @@ between them, which the feed and ground issue adds.
 alone, and the extraction with the straps under each reference) at the nine
 points, and once more with each strap alone at tt and 27 C. Each run has its
 own folder and one ngspice thread, and the runs share the cores given to
-the command. The check fails on a binding row missed at any point under
-either reference, unless signoff/check-straps.pending lists it as
-check-straps:REFERENCE:ROW, and on a listed row that every point meets.
-signoff/pending cannot hold these rows, because signoff's lock check takes
-only the rows of the locked list, and CI prints both lists. The
+the command, with a line for each finished run. The check fails on a
+binding row missed at any point under either reference, unless
+signoff/pending lists it as check-straps:REFERENCE:ROW, and on a listed row
+that every point meets. signoff leaves the rows under that key to the
+project, and CI prints the one list. The
 figures are written to ``build/check-straps/figures.csv`` and
 ``alone.csv``, and the datasheet of spdt_ka gives them. On the extraction
 alone, the project's runs give the figures of signoff to four decimals
-(1.9673 dB of loss and 25.3428 dB of isolation at tt and 27 C).
+(2.1603 dB of loss and 24.4563 dB of isolation at tt and 27 C in a run of
+``.ci/run`` on a clean clone of f5c9233 on 2026-12-23, the build of the
+datasheet).
 
 The insertion of a strap is compared with hand calculations on two
 stand-in extractions in ``tests/test_strap_analysis.py``. The results are

@@ -8,14 +8,23 @@ wells), and every device is resonated by a TopMetal2 spiral across its
 drain and source, so that an off device and its spiral form a
 high-impedance tank at 33 GHz. The antenna arm ends in the GSG pad ``ant``
 and the load arm in an on-chip 50 Ohm rsil load. This is the first layout,
-with hand-picked sizes. It meets the loss, isolation, P1dB, switching and
-area rows at every point, and misses both return-loss rows, which the
-sizing and the feed spiral LF are to mend. By the spiral model with its
-repaired capacitance, L4 resonates at 33.7 GHz, inside the band, and the
-sizing is to replace it.
+with hand-picked sizes. On the signed-off extraction, which holds R and C
+but no inductance of the straps, it meets the loss, isolation, P1dB,
+switching and area rows at every point, and misses both return-loss rows,
+which the sizing and the feed spiral LF are to mend. With the strap and
+ground-return inductance added (section 5), isolation is still met when
+each port is referenced to its own ground pads (18.03 dB at worst), but
+misses the 17 dB row at every point when both ports are referenced to the
+vss pin (15.52 dB at ss and 125 C), because M2 then returns through the
+TopMetal1 bar between the ground pads. That miss stands in signoff/pending
+until the ground plane of the feed and ground issue replaces the bar. By
+the spiral model with its repaired capacitance, L4 resonates at 33.7 GHz,
+inside the band, and the sizing is to replace it.
 
 Every figure of sections 4 and 5 was measured on the project's extraction
-in the CI run of fe3b6fa on 2026-12-23 (two cores). The tables of
+in a run of ``.ci/run`` on a clean clone of f5c9233 on 2026-12-23 (four
+cores), named the .ci/run of f5c9233 below. Its figures equal those of the
+CI run of fe3b6fa to the decimals given here. The tables of
 ``doc/spdt_ka/`` and the three plots were written from that run's build by
 ``make datasheet``.
 
@@ -69,7 +78,9 @@ The design values are those of ``designs/spdt_ka.toml``.
 The figures of every row of the specification, as signoff measured them at
 each corner and temperature, are given in the following table. The
 extraction holds R and C and no inductance (section 5 adds it). Columns are
-the corner and the temperature in C.
+the corner and the temperature in C. Worst is the figure of least margin
+over the nine points, and Margin its distance inside the limit (negative
+where the row is missed).
 
 .. include:: spdt_ka/spec.rst
 
@@ -87,7 +98,7 @@ row and the marker the loss row at 30 GHz.
    :width: 100%
 
    S-parameters of both states after extraction, from ``make datasheet``
-   on the CI run of fe3b6fa on 2026-12-23 (two cores).
+   on the .ci/run of f5c9233.
 
 4.3 Compression
 ---------------
@@ -99,7 +110,7 @@ plotted in the following figure, with the points of the bench's sweep.
    :width: 70%
 
    Compression at 30 GHz, antenna arm on, from ``make datasheet`` on the
-   CI run of fe3b6fa on 2026-12-23 (two cores).
+   .ci/run of f5c9233.
 
 4.4 Switching
 -------------
@@ -111,7 +122,7 @@ plotted in the following figure.
    :width: 70%
 
    Envelope of a -10 dBm carrier at 30 GHz at ``ant``, from ``make
-   datasheet`` on the CI run of fe3b6fa on 2026-12-23 (two cores).
+   datasheet`` on the .ci/run of f5c9233.
 
 5 Strap analysis
 ================
@@ -132,9 +143,13 @@ inserted inductance between the strap's two outermost nodes.
 
 .. include:: spdt_ka/straps.rst
 
-The signal straps carry 10 to 29 pH each. The ground returns carry more.
-M4 and the load reach the vss pin over 118 and 77 pH of the ground bus, and
-the bar between the ground pads holds 186 pH.
+The signal straps carry 10 to 28 pH each as drawn (10 to 29 pH as placed).
+The ground returns carry more. M4 and the load reach the vss pin over 118
+and 77 pH of the ground bus, and the bar between the ground pads holds
+179 pH as drawn. As placed between its outermost extracted nodes it holds
+186 pH, because the extracted resistance of the bar (678.6 mOhm) exceeds the
+drawn (654.5 mOhm) where it joins the pads, and each inserted inductor is
+scaled with the resistance of its resistor.
 
 5.2 Figures with the straps
 ---------------------------
@@ -147,8 +162,8 @@ following table.
 
 Under the reference vss_pin, both ports are referenced to the vss pin, as
 signoff's benches reference them. The outer ground pad, which carries M2's
-return, then reaches the ports only through the 179 pH TopMetal1 bar
-between the ground pads. The figures are given in the following table.
+return, then reaches the ports only through the TopMetal1 bar between the
+ground pads (179 pH drawn). The figures are given in the following table.
 
 .. include:: spdt_ka/straps_vss_pin.rst
 
@@ -158,8 +173,7 @@ With the straps, loss at 30 GHz falls slightly, because the series straps
 tune part of the capacitance at rfin, and the through-state return loss
 rises, but neither return-loss row is met. Isolation falls from 23.0 dB to
 18.0 dB at worst under own, and to 15.5 dB under vss_pin, which misses the
-17 dB row at every point. These misses are listed in
-signoff/check-straps.pending.
+17 dB row at every point. These misses are listed in signoff/pending.
 
 5.3 Each strap alone
 --------------------

@@ -63,7 +63,8 @@ L4, M4 12 x 2.5 um, shunt    4, 2.1, 42.5 um, 4             1242 pH
 ====== ===================== ============================== ========
 
 The shunt devices have an even finger count, so both outer diffusions are
-sources, and each is grounded on both sides of its fingers. The spiral check
+sources, and each is grounded on both sides of its fingers. The design
+reader refuses an odd count on a shunt device. The spiral check
 compares all four drawn spirals with the schematic in every build.
 
 3 RF straps

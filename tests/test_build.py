@@ -28,7 +28,10 @@ VDD = 1.2
     ("text_value.toml", "expected a number"),
     ("unknown_key.toml", "unknown key gate_length"),
     ("spdt_no_load.toml", "missing table rl"),
-    ("spdt_large_spirals.toml", "the spirals do not fit"),
+    ("spdt_large_spirals.toml", "spdt_large_spirals.toml: [spdt_ka]: the "
+     "spirals do not fit"),
+    ("spdt_odd_shunt.toml", "spdt_odd_shunt.toml:spdt_ka.m2.fingers: a "
+     "shunt device needs an even count"),
 ])
 def test_bad_design_ends_cleanly(tmp_path, monkeypatch, capsys, design,
                                  words):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -46,7 +47,8 @@ def write_point(path, pav_dbm, drift=0.0, periods=24):
     time = TIME_POINTS[TIME_POINTS <= periods / FREQ + 1e-18]
     source = amplitude_at(pav_dbm) * np.sin(2 * math.pi * FREQ * time)
     output = limiter(source) * (1 + drift * time * FREQ / periods)
-    lines = [" time v(src) v(ant)"] + [f" {t:.10e} {s:.10e} {o:.10e}"
+    # as ngspice writes it: "% .8e " a field, a space before the newline
+    lines = [" time v(src) v(ant)"] + [f"{t: .8e} {s: .8e} {o: .8e} "
                                        for t, s, o in zip(time, source,
                                                           output)]
     path.write_text("\n".join(lines) + "\n")
@@ -176,8 +178,8 @@ def test_too_few_points(tmp_path):
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace(" v(ant)", " v(out)", 1), "no column"),
     (lambda text: text.replace("e-", "x-", 1), "unparsed line"),
-    (lambda text: "\n".join(text.splitlines()[1:]), "header"),
-    (lambda text: text.replace("\n", " 1.0\n", 3), "columns"),
+    (lambda text: "\n".join(text.splitlines()[1:]) + "\n", "header"),
+    (lambda text: text.replace("\n", " 1.0 \n", 3), "columns"),
     (lambda text: "", "empty"),
 ])
 def test_garbled_point(tmp_path, damage, message):
@@ -185,6 +187,35 @@ def test_garbled_point(tmp_path, damage, message):
     path = tmp_path / "p1db_0.dat"
     path.write_text(damage(path.read_text()))
     with pytest.raises(p1db.P1dBError, match=message):
+        p1db.point(path)
+
+
+# A file cut inside its last field still parses (-1. or 1.2345e+0), and so
+# does an exponent of e+100 cut to e+10.
+@pytest.mark.parametrize("damage", [
+    lambda text: text.rstrip()[:text.rstrip().rfind(" ") + 4],
+    lambda text: text.rstrip()[:-1],
+    lambda text: text.rstrip()[:text.rstrip().rfind(" ") + 1]
+    + "1.00000000e+10",
+    lambda text: text.rstrip() + "\n",
+])
+def test_cut_point_refused(tmp_path, damage):
+    write_sweep(tmp_path, [-10, 0, 10])
+    path = tmp_path / "p1db_1.dat"
+    text = path.read_text()
+    last = len(text.splitlines())
+    path.write_text(damage(text))
+    with pytest.raises(p1db.P1dBError, match=re.escape(f"{path}:{last}:")):
+        p1db.measure(tmp_path)
+
+
+def test_row_without_trailing_space_refused(tmp_path):
+    write_point(tmp_path / "p1db_0.dat", 0)
+    path = tmp_path / "p1db_0.dat"
+    lines = path.read_text().splitlines()
+    lines[9] = lines[9].rstrip()
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(p1db.P1dBError, match=re.escape(f"{path}:10: row")):
         p1db.point(path)
 
 

@@ -2,6 +2,8 @@
 # test_rf.py   S-parameter figures against scikit-rf and bad input
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 import skrf
@@ -44,6 +46,18 @@ def two_port(freq_ghz, s21_db, s11_db):
 
 
 BAND = np.arange(26.5, 40.01, 0.5)
+
+
+def write_wrdata(path, network):
+    # as ngspice writes it: "% .8e " a field, a space before the newline
+    lines = [" frequency " + " ".join(f"{name} {name}" for name in rf.VECTORS)]
+    for freq, s in zip(network.freq, network.s):
+        values = [freq]
+        for name in rf.VECTORS:
+            value = s[int(name[2]) - 1, int(name[4]) - 1]
+            values += [value.real, value.imag]
+        lines.append("".join(f"{value: .8e} " for value in values))
+    path.write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -149,14 +163,15 @@ def test_missing_data(tmp_path):
         rf.measure(tmp_path, "through")
 
 
-# Each damage takes the header line and the data lines apart.
+# Each damage takes the header line and the data lines apart; a data line
+# keeps its trailing space.
 @pytest.mark.parametrize("damage, message", [
-    (lambda head, rows: [head] + rows[:3] + ["2.8e10 0.1 0.2 oops"]
+    (lambda head, rows: [head] + rows[:3] + ["2.8e10 0.1 0.2 oops "]
      + rows[3:], "unparsed line"),
-    (lambda head, rows: [head] + [row.rsplit(None, 1)[0] for row in rows],
-     "columns"),
+    (lambda head, rows: [head] + [row.rsplit(None, 1)[0] + " "
+                                  for row in rows], "columns"),
     (lambda head, rows: [head.rsplit(None, 1)[0]]
-     + [row.rsplit(None, 1)[0] for row in rows], "real and imaginary"),
+     + [row.rsplit(None, 1)[0] + " " for row in rows], "real and imaginary"),
     (lambda head, rows: [head.replace("S_2_1", "S_2_9")] + rows,
      "real and imaginary columns of S_2_1"),
     (lambda head, rows: [head] + [rows[0].replace(rows[0].split()[1], "nan",
@@ -169,9 +184,84 @@ def test_missing_data(tmp_path):
 ])
 def test_garbled_data(ngspice_run, tmp_path, damage, message):
     head, *rows = (ngspice_run / "sp_through.dat").read_text().splitlines()
-    (tmp_path / "sp_through.dat").write_text("\n".join(damage(head, rows)))
+    (tmp_path / "sp_through.dat").write_text("\n".join(damage(head, rows))
+                                             + "\n")
     with pytest.raises(rf.RFError, match=message):
         rf.measure(tmp_path, "through")
+
+
+def test_ngspice_rows_end_with_a_space(ngspice_run):
+    text = (ngspice_run / "sp_through.dat").read_text()
+    rows = text.splitlines()[1:]
+    assert text.endswith(" \n") and len(rows) == 28
+    assert all(row.endswith(" ") for row in rows)
+
+
+# A file cut inside its last field still parses. Line 29 is the last of the
+# 28 rows, line 5 the fourth.
+def cut_in_field(text):
+    text = text.rstrip()
+    return text[:text.rfind(" ") + 4]
+
+
+def cut_exponent(text):
+    return text.rstrip()[:-1]
+
+
+def cut_large_exponent(text):
+    text = text.rstrip()
+    return text[:text.rfind(" ") + 1] + "1.00000000e+10"
+
+
+def unended_row(text):
+    lines = text.splitlines()
+    lines[4] = lines[4].rstrip()
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("damage, line", [
+    (cut_in_field, 29), (cut_exponent, 29), (cut_large_exponent, 29),
+    (lambda text: text[:-1], 29), (unended_row, 5),
+])
+def test_cut_file_refused(ngspice_run, tmp_path, damage, line):
+    text = (ngspice_run / "sp_through.dat").read_text()
+    path = tmp_path / "sp_through.dat"
+    path.write_text(damage(text))
+    with pytest.raises(rf.RFError, match=re.escape(f"{path}:{line}:")):
+        rf.measure(tmp_path, "through")
+    assert not (tmp_path / "spdt_ka_through.s2p").exists()
+
+
+# ----------------------------------------------------------------------------
+# Figures of a run folder name its data file
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("state", ["through", "isolate"])
+def test_short_sweep_names_file(tmp_path, state):
+    short = BAND[BAND <= 39.5]
+    path = tmp_path / f"sp_{state}.dat"
+    write_wrdata(path, two_port(short, short * 0 + 1, short * 0 + 20))
+    with pytest.raises(rf.RFError, match=re.escape(f"{path}: sweep")):
+        rf.measure(tmp_path, state)
+    assert not (tmp_path / f"spdt_ka_{state}.s2p").exists()
+
+
+def test_missing_point_names_file(tmp_path):
+    # 1 MHz off the grid, which the eight digits of wrdata still hold
+    freq_ghz = BAND + 1e-3
+    path = tmp_path / "sp_through.dat"
+    write_wrdata(path, two_port(freq_ghz, BAND * 0 + 2.0, BAND * 0 + 20))
+    with pytest.raises(rf.RFError, match=re.escape(
+            f"{path}: 30 GHz is not a point of the sweep")):
+        rf.measure(tmp_path, "through")
+
+
+def test_written_sweep_measures(tmp_path):
+    write_wrdata(tmp_path / "sp_through.dat",
+                 two_port(BAND, BAND * 0 + 2.0, BAND * 0 + 20))
+    found = rf.measure(tmp_path, "through")
+    assert found["il_30g_db"] == pytest.approx(2.0)
+    assert found["rl_in_db"] == pytest.approx(20.0)
 
 
 def test_command_fails_without_printing(tmp_path, capsys):

@@ -27,7 +27,7 @@ NOT_BRACKETED = {("spiral_test", "grounded"), ("spiral_test", "across"),
 @pytest.fixture(scope="module")
 def rows(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ladder")
-    found = ladder.compare(folder, workers=min(os.cpu_count() or 1, 6),
+    found = ladder.compare(folder, workers=min(len(os.sched_getaffinity(0)), 6),
                            table=GEOMETRIES)
     return {(row.name, row.source): row for row in found}
 

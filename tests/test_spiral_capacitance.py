@@ -247,3 +247,21 @@ def test_generator_on_small_grid(tmp_path, monkeypatch, capsys):
                       "ground_pair": 4,
                       "ground_edge": 12, "ground_inner": 24,
                       "ground_single": 4, "extension": 4, "crossing": 4}
+
+
+# ----------------------------------------------------------------------------
+# Closing line of the fit
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors", [
+    {"coupling": 0.043, "crossing": 0.002},
+    {"crossing": 0.002, "coupling": 0.043},
+])
+def test_summary_takes_the_largest_error(errors):
+    line = fits.summary(errors, 61.4)
+    assert "largest error 4.30 % (coupling)" in line and line.endswith("61 s")
+
+
+def test_summary_without_errors_fails():
+    with pytest.raises(ValueError, match="no errors"):
+        fits.summary({}, 1.0)

@@ -568,6 +568,83 @@ def test_coupling_table_is_current():
         assert f"{turns} turns a {a:g} b {b:g} c {c:g}" in lines[1]
     assert len(lines[3:]) == len(spiral_model.coupling_grid())
 
+
+SMALL_COUPLING_GRID = {"w": (4.0, 10.0), "s": (2.1, 5.0), "d": (30.0, 80.0),
+                       "turns": (1, 2)}
+
+
+def test_coupling_fit_holds_the_drawn_k(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "coupling.csv"
+    fits = spiral_model.write_coupling_table(path, 1, SMALL_COUPLING_GRID)
+    assert sorted(fits) == [1, 2]
+    grid = spiral_model.coupling_grid(SMALL_COUPLING_GRID)
+
+    # k as the model computes it, from the fitted coefficients
+    coupling = list(spiral_model.SECTION_COUPLING)
+    for turns, (a, b, c, _) in fits.items():
+        coupling[turns - 1] = (a, b, c)
+    monkeypatch.setattr(spiral_model, "SECTION_COUPLING", tuple(coupling))
+
+    table = path.read_text().splitlines()
+    written = {(float(row[0]), float(row[1]), float(row[2]), int(row[3])):
+               (float(row[4]), float(row[5])) for row in
+               (line.split(",") for line in table[3:])}
+    assert len(written) == len(grid)
+    for turns, (a, b, c, worst) in fits.items():
+        assert f"{turns} turns a {a} b {b} c {c}" in table[1]
+        spirals = [spiral for spiral in grid if spiral.turns == turns]
+        drawn = np.array([spiral_model.drawn_section_coupling(spiral)
+                          for spiral in spirals])
+        fitted = np.array([spiral_model.section_coupling(spiral)
+                           for spiral in spirals])
+        assert len(spirals) >= 6
+        assert np.all(np.abs(fitted - drawn) <= worst + 1e-12)
+        assert np.max(np.abs(fitted - drawn)) == pytest.approx(worst,
+                                                               abs=1e-12)
+
+        # The coefficients are rounded to 4 decimals and every column is
+        # at most 1, so the normal equations hold to n 3 0.5e-4.
+        columns = np.array([spiral_model._coupling_columns(spiral)
+                            for spiral in spirals])
+        assert np.all(np.abs(columns) <= 1)
+        normal = columns.T @ (fitted - drawn)
+        assert np.all(np.abs(normal) <= len(spirals) * 1.5e-4)
+
+        for spiral, k_drawn, k_fit in zip(spirals, drawn, fitted):
+            key = (spiral.w, spiral.s, spiral.d, spiral.turns)
+            assert written[key] == pytest.approx((k_drawn, k_fit), abs=5e-5)
+
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(",")[0] for line in lines] == [
+        "fit-coupling: 1 turns", "fit-coupling: 2 turns"]
+    assert lines[1].endswith(" s")
+
+
+def test_coupling_fit_command_prints_a_summary(tmp_path, monkeypatch,
+                                               capsys):
+    for key, values in SMALL_COUPLING_GRID.items():
+        monkeypatch.setitem(spiral_model.COUPLING_GRID, key, values)
+    path = tmp_path / "coupling.csv"
+    assert spiral_model.main(["--fit-coupling", str(path),
+                              "--workers", "1"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 3
+    assert lines[-1].startswith("fit-coupling: 14 spirals in 2 groups, "
+                                "largest error 0.050 in k, ")
+    assert len(path.read_text().splitlines()) == 3 + 14
+
+
+@pytest.mark.parametrize("errors", [(0.02, 0.05), (0.05, 0.02)],
+                         ids=["later", "earlier"])
+def test_coupling_fit_summary_takes_the_largest_error(monkeypatch, capsys,
+                                                      errors):
+    fits = {turns: (0.5, 1.0, -5.0, error)
+            for turns, error in enumerate(errors, 1)}
+    monkeypatch.setattr(spiral_model, "write_coupling_table",
+                        lambda path, workers: fits)
+    assert spiral_model.main(["--fit-coupling", "unused.csv"]) == 0
+    assert "in 2 groups, largest error 0.050 in k" in capsys.readouterr().out
+
 # ----------------------------------------------------------------------------
 # Self-resonance rule and chooser
 # ----------------------------------------------------------------------------

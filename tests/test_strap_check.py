@@ -2,6 +2,7 @@
 # test_strap_check.py   judgement of the strap analysis against limits
 # ----------------------------------------------------------------------------
 
+import re
 import shutil
 from pathlib import Path
 
@@ -146,24 +147,26 @@ def test_missing_reference_fails():
 
 
 def test_pending_list_read(tmp_path):
-    path = tmp_path / "check-straps.pending"
-    path.write_text("# comment\n\n"
-                    "check-straps:own:isolation  15.6 dB, the ground bar\n")
+    path = tmp_path / "pending"
+    path.write_text("spdt_ka:spec:isolation  a row of signoff's own\n"
+                    "check-straps:own:isolation  15.6 dB, the ground bar\n"
+                    "atten_ka:*     not built yet\n\n")
     assert strap_check.listed(path) == {
         "check-straps:own:isolation": "15.6 dB, the ground bar"}
 
 
 @pytest.mark.parametrize("text", [
     None,
-    "spdt_ka:spec:isolation  a row of signoff's list\n",
-    "check-straps:own:isolation\n",
-    "check-straps:own:isolation  one\ncheck-straps:own:isolation  two\n",
+    b"check-straps:own:isolation  15.6 dB\n\xff\xfe\n",
+    b"check-straps:own:isolation\n",
+    b"check-straps:own  no row named\n",
+    b"check-straps:own:isolation  one\ncheck-straps:own:isolation  two\n",
 ])
 def test_bad_pending_list_fails(tmp_path, text):
-    path = tmp_path / "check-straps.pending"
+    path = tmp_path / "pending"
     if text is not None:
-        path.write_text(text)
-    with pytest.raises(StrapCheckError, match="check-straps.pending"):
+        path.write_bytes(text)
+    with pytest.raises(StrapCheckError, match=re.escape(str(path))):
         strap_check.listed(path)
 
 

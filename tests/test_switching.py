@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -39,8 +40,9 @@ def waveforms(tau_on, tau_off, t_up=T_UP, t_down=T_DOWN, t_stop=T_STOP):
 
 
 def write(folder, time, control, output):
+    # as ngspice writes it: "% .8e " a field, a space before the newline
     lines = [" time v(ctrl) v(ant)"] + [
-        f" {t:.10e} {c:.10e} {o:.10e}"
+        f"{t: .8e} {c: .8e} {o: .8e} "
         for t, c, o in zip(time, control, output)]
     (folder / switching.DATA_FILE).write_text("\n".join(lines) + "\n")
 
@@ -158,9 +160,10 @@ def test_missing_data(tmp_path):
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text.replace("v(ctrl)", "v(gate)", 1), "no column"),
     (lambda text: text.replace("e-", "?-", 1), "unparsed line"),
-    (lambda text: text.replace(" 0.0000000000e+00", " nan", 1),
+    (lambda text: text.replace(" 0.00000000e+00", " nan", 1),
      "not a number"),
-    (lambda text: "\n".join(text.splitlines()[:1]), "fewer than two"),
+    (lambda text: "\n".join(text.splitlines()[:1]) + "\n",
+     "fewer than two"),
 ])
 def test_garbled_data(tmp_path, damage, message):
     write(tmp_path, *waveforms(0.1e-9, 0.1e-9))
@@ -168,6 +171,57 @@ def test_garbled_data(tmp_path, damage, message):
     path.write_text(damage(path.read_text()))
     with pytest.raises(switching.SwitchingError, match=message):
         switching.measure(tmp_path)
+
+
+# A file cut inside its last field still parses (-1. or 1.2345e+0), and so
+# does an exponent of e+100 cut to e+10.
+@pytest.mark.parametrize("damage", [
+    lambda text: text.rstrip()[:text.rstrip().rfind(" ") + 4],
+    lambda text: text.rstrip()[:-1],
+    lambda text: text.rstrip()[:text.rstrip().rfind(" ") + 1]
+    + "1.00000000e+10",
+    lambda text: text.rstrip() + "\n",
+])
+def test_cut_data_refused(tmp_path, damage):
+    write(tmp_path, *waveforms(0.1e-9, 0.1e-9))
+    path = tmp_path / switching.DATA_FILE
+    text = path.read_text()
+    last = len(text.splitlines())
+    path.write_text(damage(text))
+    with pytest.raises(switching.SwitchingError,
+                       match=re.escape(f"{path}:{last}:")):
+        switching.measure(tmp_path)
+
+
+def test_row_without_trailing_space_refused(tmp_path):
+    write(tmp_path, *waveforms(0.1e-9, 0.1e-9))
+    path = tmp_path / switching.DATA_FILE
+    lines = path.read_text().splitlines()
+    lines[9] = lines[9].rstrip()
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(switching.SwitchingError,
+                       match=re.escape(f"{path}:10: row")):
+        switching.measure(tmp_path)
+
+
+@pytest.mark.parametrize("control, message", [
+    (lambda time, control: control * 0, "the control never moves"),
+    (lambda time, control: 1.2 - control, "expected one rising"),
+])
+def test_control_error_names_file(tmp_path, control, message):
+    time, steps, output = waveforms(0.1e-9, 0.1e-9)
+    write(tmp_path, time, control(time, steps), output)
+    path = tmp_path / switching.DATA_FILE
+    with pytest.raises(switching.SwitchingError,
+                       match=re.escape(f"{path}: {message}")):
+        switching.measure(tmp_path)
+
+
+def test_written_data_measures(tmp_path):
+    write(tmp_path, *waveforms(0.15e-9, 0.25e-9))
+    found = switching.measure(tmp_path)
+    assert found["t_on_ns"] == pytest.approx(RC_EDGE * 0.15, rel=0.02)
+    assert found["t_off_ns"] == pytest.approx(RC_EDGE * 0.25, rel=0.02)
 
 
 def test_command_fails_without_printing(tmp_path, capsys):

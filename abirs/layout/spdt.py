@@ -189,10 +189,13 @@ def floorplan(switch, area_limit: float) -> Floorplan:
                      box=(-left, -deepest, right, top))
     if plan.area > area_limit:
         x1, y1, x2, y2 = plan.box
+        sizes = ", ".join(f"{label.lower()} {2 * half:.1f} um"
+                          for label, (_, _, _, half) in spirals.items())
         raise FloorplanError(
             f"the spirals do not fit: the floorplan is {x2 - x1:.1f} by "
             f"{y2 - y1:.1f} um ({plan.area:.0f} um2), over the area limit "
-            f"of {area_limit:.0f} um2")
+            f"of {area_limit:.0f} um2; the markers of the spiral tables "
+            f"set the width and depth ({sizes})")
     return plan
 
 

@@ -133,11 +133,15 @@ def edges(time: np.ndarray, control: np.ndarray, output: np.ndarray,
 
 
 def measure(folder: Path) -> dict[str, float]:
+    path = Path(folder) / DATA_FILE
     try:
-        data = waveform.read(Path(folder) / DATA_FILE, ("v(ctrl)", "v(ant)"))
-        return edges(data["time"], data["v(ctrl)"], data["v(ant)"])
+        data = waveform.read(path, ("v(ctrl)", "v(ant)"))
     except waveform.WaveformError as error:
         raise SwitchingError(str(error)) from error
+    try:
+        return edges(data["time"], data["v(ctrl)"], data["v(ant)"])
+    except (SwitchingError, waveform.WaveformError) as error:
+        raise SwitchingError(f"{path}: {error}") from error
 
 
 # ----------------------------------------------------------------------------

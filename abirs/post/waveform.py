@@ -20,6 +20,10 @@ class WaveformError(ValueError):
 # Every bench writes with wr_singlescale and wr_vecnames: a header line that
 # starts with the scale, then one row a point. A complex vector takes two
 # columns under its name, real part first.
+#
+# ngspice ends every row with a space and the file with a newline. A row
+# without them is refused, because a file cut inside its last field still
+# parses (1.2345e+100 cut to 1.2345e+10).
 
 def table(path: Path, scale: str) -> tuple[list[str], np.ndarray]:
     """Header words (lower case) and rows of a wrdata file; the scale
@@ -27,15 +31,23 @@ def table(path: Path, scale: str) -> tuple[list[str], np.ndarray]:
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"ngspice data missing: {path}")
-    lines = [line for line in path.read_text(errors="replace").splitlines()
-             if line.strip()]
+    text = path.read_text(errors="replace")
+    lines = [(number, line) for number, line in
+             enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
         raise WaveformError(f"{path}: empty")
-    header = [word.lower() for word in lines[0].split()]
+    if not text.endswith("\n"):
+        raise WaveformError(f"{path}:{lines[-1][0]}: no newline at the end, "
+                            "the file is cut short")
+    header = [word.lower() for word in lines[0][1].split()]
     if header[0] != scale:
         raise WaveformError(f"{path}: no header line starting with {scale}")
     rows = []
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in lines[1:]:
+        if not line.endswith(" "):
+            raise WaveformError(f"{path}:{number}: row does not end with "
+                                "the space that wrdata writes, so it may "
+                                "be cut short")
         try:
             values = [float(word) for word in line.split()]
         except ValueError as error:

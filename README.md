@@ -10,24 +10,75 @@ Low Loss Ka-band SPDT Switch for Time Modulated Array Beam Steering").
 
 ## Commands
 
-Build the environments, every netlist, layout and extraction of the
-committed designs, and run the signoff of every configuration under
-`signoff/`:
+The commands below run from the root of a clone. The times are those of a
+fresh clone with an empty HOME, pinned to two cores (TIMES_RUN).
+
+Build the two Python environments (`.venv` for the package and its tests,
+`.venv-kpex` for KLayout-PEX); every other make target does this first, and
+the package's commands are then in `.venv/bin` (T_ENV):
+
+    make env
+
+Build every netlist, layout and extraction of the committed designs and run
+the signoff of every configuration under `signoff/`, the main job
+(T_MAKE):
 
     make
 
-Run the tests:
+Run the tests (T_TEST):
 
     make test
 
-`abirs build designs/spdt_ka.toml` builds one design file into
-`build/netlist`, `build/gds` and `build/pex`. For the whole switch it also
-prints the partial inductance of each RF strap and writes it to
-`build/straps/spdt_ka.csv`. `designs/ka_cells.toml` holds the central cells
-on their own.
+Build one design file into `build/netlist`, `build/gds` and `build/pex`
+(`designs/spdt_ka.toml` for the whole switch, `designs/ka_cells.toml` for
+the central cells on their own). The build prints each step as it goes,
+with the self-resonance of every spiral, and for the whole switch the
+partial inductance of each RF strap, which it also writes to
+`build/straps/spdt_ka.csv` (T_BUILD):
+
+    .venv/bin/abirs build designs/spdt_ka.toml
+
+Run one bench of spdt_ka (`sp_through`, `sp_isolate`, `p1db`,
+`switching`) on the extraction of the last build at one corner and
+temperature, in `build/bench/NAME`, and print its figures (T_BENCH for
+sp_through):
+
+    .venv/bin/abirs bench sp_through --corner ss --temp 125
+
+Rerun one bench of a sign-off configuration through signoff. The post
+scripts of the benches run as `python3 -m abirs...`, so the project's
+environment goes first on PATH:
+
+    PATH=$PWD/.venv/bin:$PATH signoff sim signoff/spdt_ka.toml sp_through --corner ss --at temp=125
+
+The S-parameter benches also leave a Touchstone file of each run
+(`spdt_ka_through.s2p`, `spdt_ka_isolate.s2p`) in the run's folder under
+`build/signoff/` or `build/bench/`.
+
+Check the loss at 30 GHz on the project's own extraction at tt and 27 C
+against the specification's row, the check behind the shunt_short_loss
+fault (T_LOSS):
+
+    make check-loss
+
+Rerun the S-parameter benches with the inductance of every strap and
+ground return added to the extraction, at the nine points and under two
+port references, against the specification's rows. A line is printed for
+each finished run, and the misses stand in `signoff/pending` under
+`check-straps:` (T_STRAPS):
+
+    make check-straps
+
+Remake the tables and plots of the datasheet (`doc/spdt_ka.rst`) from a
+build on which `make signoff` and `make check-straps` have run, naming the
+run that made it (T_DATASHEET):
+
+    make datasheet RUN="CI run of 1234abc, 2026-12-23, two cores"
 
 Redraw the layout picture of the datasheet and the capacitance reports
-(kpex against Magic) from a fresh build:
+(kpex against Magic). Both rebuild the committed designs first and rewrite
+`doc/spdt_ka_layout.png`, `doc/extraction_ka_cells.rst` and
+`doc/extraction_spdt_ka.rst` (T_PNG and T_CAP):
 
     make layout-png
     make cap-report
@@ -38,42 +89,12 @@ Open a built layout with the kit's technology and layer properties:
             -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
             build/gds/spdt_ka.gds
 
-Rerun one bench of a sign-off configuration at one corner and temperature,
-on the extracted netlists of the last build. The benches of spdt_ka
-(`sp_through`, `sp_isolate`, `p1db`, `switching`) hand their output to post
-scripts that run as `python3 -m abirs...`, so the project's environment
-goes first on PATH:
-
-    PATH=$PWD/.venv/bin:$PATH signoff sim signoff/spdt_ka.toml sp_through --corner ss --at temp=125
-
-The S-parameter benches also leave a Touchstone file of each run
-(`spdt_ka_through.s2p`, `spdt_ka_isolate.s2p`) in the run's folder under
-`build/signoff/`.
-
-Check the loss at 30 GHz on the project's own extraction at tt and 27 C
-against the specification's row (the check behind the shunt_short_loss
-fault):
-
-    make check-loss
-
-Rerun the S-parameter benches with the inductance of every strap and
-ground return added to the extraction, at the nine points and under two
-port references, against the specification's rows (its misses stand in
-`signoff/check-straps.pending`, which CI prints after `signoff/pending`):
-
-    make check-straps
-
-Remake the tables and plots of the datasheet (`doc/spdt_ka.rst`) from a
-build on which `make signoff` and `make check-straps` have run, naming the
-CI run that made it:
-
-    make datasheet RUN="CI run of 1234abc, 2026-12-23, two cores"
-
 Refit the spiral model's Wheeler coefficients and the coupling of its two
 sections, and the closed-form capacitances per length from the
-two-dimensional electrostatic solve; copy the printed coefficients into
+two-dimensional electrostatic solve. Each fit prints its progress and ends
+with its largest error and elapsed time; copy the printed coefficients into
 `abirs/spiral_model.py` and `abirs/spiral_capacitance.py`, and rewrite the
-SPICE model:
+SPICE model (T_FITS):
 
     .venv/bin/python -m abirs.spiral_model --fit-inductance doc/spiral_inductance_fit.csv
     .venv/bin/python -m abirs.spiral_model --fit-coupling doc/spiral_coupling_fit.csv
@@ -81,18 +102,18 @@ SPICE model:
     .venv/bin/python -m abirs.spiral_model --write-lib models/inductor2.lib
 
 The skin factor of Rs comes from the two-dimensional current solve in the
-tests, whose fit `.venv/bin/python tests/crosssection.py skin` prints.
+tests, whose fit this prints (T_SKIN):
+
+    .venv/bin/python tests/crosssection.py skin
 
 Pick the spiral of highest Q for an Ls under the self-resonance rule
 (at least 44 GHz with LB grounded), and compare the model with the ladder of
-the drawn winding for one spiral or for the table of `doc/method.rst`:
+the drawn winding for one spiral or for the table of `doc/method.rst`
+(T_LADDER):
 
     .venv/bin/python -m abirs.spiral_model --choose 1.0e-9
     .venv/bin/python -m abirs.winding_ladder --w 4 --s 2.1 --d 42.5 --turns 4 --case substrate
-    .venv/bin/python -m abirs.winding_ladder --table doc/method/spiral_ladder.rst --workers 4
-
-`abirs build` prints the self-resonance of every spiral and lists each one
-under the rule.
+    .venv/bin/python -m abirs.winding_ladder --table doc/method/spiral_ladder.rst --workers 2
 
 ## Tools
 
