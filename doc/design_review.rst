@@ -169,7 +169,8 @@ Both cases held for the plan. They are listed in the following table.
        holds everything inside the marker and the extraction everything
        outside it, so the winding is counted once.
      - ``tests/test_build.py``: removing all but one drain TopVia1 cut of the
-       switch cell raises its on resistance from 13.38 to 15.62 Ohm.
+       switch cell raises its on resistance from 13.38 to 15.62 Ohm (run
+       with -s on a6d4e43).
        ``tests/test_spiral_extraction.py`` on spiral_test, spiral_ac at
        33 GHz, as printed in the pytest run of the spiral capacitance
        landing (section 2.3 of the method document): one of four TopVia2

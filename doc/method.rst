@@ -651,7 +651,8 @@ resistance of every net and the wiring capacitance. The project adds the
 well junction capacitors and puts the ports in the schematic's order.
 ``tests/test_build.py`` removes all but one TopVia1 cut of the drain stack
 from a copy of the switch cell, and the on resistance at 33 GHz must rise by
-more than 1 Ohm (it rose from 13.38 to 15.62 Ohm in that test).
+more than 1 Ohm (it rose from 13.38 to 15.62 Ohm when the test was run
+with -s on a6d4e43).
 
 kpex cannot take the deck's inductor into its RC network, because its RC
 mode has no layer for the IND pins (27/2). A cell with spirals is therefore

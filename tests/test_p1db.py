@@ -11,6 +11,8 @@ from scipy.optimize import brentq
 
 from abirs.post import p1db
 
+import wrdata_cuts
+
 FREQ   = p1db.FREQ_HZ
 R0     = p1db.R0_OHM
 V_SAT  = 3.0          # V, so that -10 dBm is small signal
@@ -190,20 +192,12 @@ def test_garbled_point(tmp_path, damage, message):
         p1db.point(path)
 
 
-# A file cut inside its last field still parses (-1. or 1.2345e+0), and so
-# does an exponent of e+100 cut to e+10.
-@pytest.mark.parametrize("damage", [
-    lambda text: text.rstrip()[:text.rstrip().rfind(" ") + 4],
-    lambda text: text.rstrip()[:-1],
-    lambda text: text.rstrip()[:text.rstrip().rfind(" ") + 1]
-    + "1.00000000e+10",
-    lambda text: text.rstrip() + "\n",
-])
+@pytest.mark.parametrize("damage", wrdata_cuts.CUTS)
 def test_cut_point_refused(tmp_path, damage):
     write_sweep(tmp_path, [-10, 0, 10])
     path = tmp_path / "p1db_1.dat"
     text = path.read_text()
-    last = len(text.splitlines())
+    last = wrdata_cuts.last_line(text)
     path.write_text(damage(text))
     with pytest.raises(p1db.P1dBError, match=re.escape(f"{path}:{last}:")):
         p1db.measure(tmp_path)

@@ -6,9 +6,12 @@ import re
 
 import numpy as np
 import pytest
+
 import skrf
 
 from abirs import ngspice, rf
+
+import wrdata_cuts
 
 # A resonant two-port with a return-loss dip inside the band, so that the
 # least return loss falls at a band edge and the figures are not trivial.
@@ -197,22 +200,7 @@ def test_ngspice_rows_end_with_a_space(ngspice_run):
     assert all(row.endswith(" ") for row in rows)
 
 
-# A file cut inside its last field still parses. Line 29 is the last of the
-# 28 rows, line 5 the fourth.
-def cut_in_field(text):
-    text = text.rstrip()
-    return text[:text.rfind(" ") + 4]
-
-
-def cut_exponent(text):
-    return text.rstrip()[:-1]
-
-
-def cut_large_exponent(text):
-    text = text.rstrip()
-    return text[:text.rfind(" ") + 1] + "1.00000000e+10"
-
-
+# Line 29 is the last of the 28 rows, line 5 the fourth.
 def unended_row(text):
     lines = text.splitlines()
     lines[4] = lines[4].rstrip()
@@ -220,8 +208,7 @@ def unended_row(text):
 
 
 @pytest.mark.parametrize("damage, line", [
-    (cut_in_field, 29), (cut_exponent, 29), (cut_large_exponent, 29),
-    (lambda text: text[:-1], 29), (unended_row, 5),
+    *((cut, 29) for cut in wrdata_cuts.CUTS), (unended_row, 5),
 ])
 def test_cut_file_refused(ngspice_run, tmp_path, damage, line):
     text = (ngspice_run / "sp_through.dat").read_text()

@@ -10,6 +10,8 @@ import pytest
 
 from abirs.post import switching
 
+import wrdata_cuts
+
 FREQ   = switching.FREQ_HZ
 STEP   = 0.5e-12
 T_UP   = 0.8e-9
@@ -173,20 +175,12 @@ def test_garbled_data(tmp_path, damage, message):
         switching.measure(tmp_path)
 
 
-# A file cut inside its last field still parses (-1. or 1.2345e+0), and so
-# does an exponent of e+100 cut to e+10.
-@pytest.mark.parametrize("damage", [
-    lambda text: text.rstrip()[:text.rstrip().rfind(" ") + 4],
-    lambda text: text.rstrip()[:-1],
-    lambda text: text.rstrip()[:text.rstrip().rfind(" ") + 1]
-    + "1.00000000e+10",
-    lambda text: text.rstrip() + "\n",
-])
+@pytest.mark.parametrize("damage", wrdata_cuts.CUTS)
 def test_cut_data_refused(tmp_path, damage):
     write(tmp_path, *waveforms(0.1e-9, 0.1e-9))
     path = tmp_path / switching.DATA_FILE
     text = path.read_text()
-    last = len(text.splitlines())
+    last = wrdata_cuts.last_line(text)
     path.write_text(damage(text))
     with pytest.raises(switching.SwitchingError,
                        match=re.escape(f"{path}:{last}:")):
