@@ -152,6 +152,13 @@ depth nears half the thickness. The solve and the fit are in
 fit). The first form, a crowding factor fitted at 33 GHz only, read up to
 16 % low on narrow tracks and single turns.
 
+That command, run on a fresh clone of a6d4e43 on 2026-12-23, does not give
+the table's coefficients back exactly. It printed e0 1.0121, e1 -0.207, g1
+0.1393 and k_delta 1.9469 (the other five equal), with a largest error of
+2.9 % on the groups and 5.5 % on single tracks. The cause of the
+difference was not traced. The model keeps the table's values until Rs is
+refitted over the sizing's range (the spiral model issue).
+
 ====== ======= ====== ======= ====== ======= ====== ====== ========
 c0     c1      c2     a       e0     e1      g0     g1     k_delta
 ====== ======= ====== ======= ====== ======= ====== ====== ========
@@ -845,11 +852,12 @@ points hold their controls still, so only the tanks ring up (2Q/omega, about
 3 carrier periods for a Q near 10) and the gates and bodies shift slowly
 under the swing. Each point therefore waits 16 periods and takes the
 carrier over the next 8. At the 15 dBm point of the long sweep below (tt,
-27 C) the gain over periods 17 to 24 was 0.010 dB above that over periods
-293 to 300, and over periods 9 to 16 0.027 dB above it.
+27 C) the gain over periods 17 to 24 was 0.009 dB above that over periods
+293 to 300, and over periods 9 to 16 0.025 dB above it.
 
-Each short window was held once against a long run on the extraction of the
-committed design, at tt and 27 C and at ff and 125 C, with ``abirs bench``.
+Each short window was held once against a long run, at tt and 27 C and at
+ff and 125 C, with ``abirs bench`` on the extraction of f5c9233 (the build
+of the .ci/run of f5c9233, whose figures the datasheet of spdt_ka gives).
 The long P1dB sweep ran with ``--param periods=300 --param steps=64`` and
 the long switching run with ``--param t_up=1n --param t_down=5n --param
 t_stop=9n --param t_step=0.5p``. The results are listed in the following
@@ -858,27 +866,33 @@ table.
 =================== ============================= ========== ========== =======
 Figure              Window                        tt, 27 C   ff, 125 C  Limit
 =================== ============================= ========== ========== =======
-P1dB (dBm)          24 periods at 1/32 period     14.5265    13.3875
-P1dB (dBm)          300 periods at 1/64 period    14.4848    13.3247
-difference (dB)                                   +0.042     +0.063     0.1
-t_on (ns)           0.8, 3.8, 6.8 ns at 1/32      0.3336     0.4046
-t_on (ns)           1, 5, 9 ns at 0.5 ps          0.3342     0.4050
+P1dB (dBm)          24 periods at 1/32 period     14.7553    13.6562
+P1dB (dBm)          300 periods at 1/64 period    14.7124    13.5978
+difference (dB)                                   +0.043     +0.058     0.1
+t_on (ns)           0.8, 3.8, 6.8 ns at 1/32      0.3337     0.4038
+t_on (ns)           1, 5, 9 ns at 0.5 ps          0.3344     0.4043
 difference                                        -0.2 %     -0.1 %     2 %
-t_off (ns)          0.8, 3.8, 6.8 ns at 1/32      0.2877     0.3854
-t_off (ns)          1, 5, 9 ns at 0.5 ps          0.2881     0.3855
-difference                                        -0.2 %     -0.0 %     2 %
+t_off (ns)          0.8, 3.8, 6.8 ns at 1/32      0.2882     0.3875
+t_off (ns)          1, 5, 9 ns at 0.5 ps          0.2892     0.3884
+difference                                        -0.3 %     -0.2 %     2 %
 =================== ============================= ========== ========== =======
 
-The short P1dB window reads 0.042 and 0.063 dB high. Near 1 dB of
+The short P1dB window reads 0.043 and 0.058 dB high. Near 1 dB of
 compression the gain over periods 17 to 24 still lies about 0.01 dB above
 its settled value, and the compression grows by only about 0.2 dB per dB of
-power there. A time step of 1/64 period gave the same P1dB within 0.008 dB
-at both points, and the switching edges moved under 0.1 % between steps of
-0.5 ps and 1/32 period.
+power there. The long P1dB runs took about 80 minutes each, one ngspice
+thread apiece on a loaded machine, so they ran through a short script with
+a longer time-out than the bench's 3600 s, outside CI. An earlier study on
+the extraction before the capacitance repair also ran a time step of 1/64
+period alone, which moved P1dB by under 0.008 dB at both points, and found
+the switching edges moved under 0.1 % between steps of 0.5 ps and 1/32
+period; those two cases were not rerun.
 
 With these windows the spec step of signoff (six benches at nine points, on
-the whole extraction) took 948 s of a 1433 s CI run pinned to two cores, so
-no reduced extraction is used.
+the whole extraction) took 661 s of the 1213 s CI run of f5c9233 pinned to
+two cores, and 1836 s of 3015 s in a run of ``.ci/run`` on dbe1646 pinned to
+two cores while other runs held the other six, so no reduced extraction is
+used.
 
 4 Strap analysis
 ================

@@ -10,6 +10,7 @@
 import itertools
 import math
 import sys
+import time
 
 import numpy as np
 
@@ -238,6 +239,8 @@ def _skin_samples() -> tuple[list, list]:
                                        frequency)
             groups.append((turns, width, space, depth,
                            float(solved.mean()) / unit))
+        print(f"skin: {temperature:g} C, {frequency / 1e9:g} GHz solved, "
+              f"{len(singles)} tracks and {len(groups)} groups", flush=True)
     return singles, groups
 
 
@@ -284,10 +287,12 @@ def skin_fit() -> tuple[dict[str, float], float, float]:
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["skin"]:
+        began = time.monotonic()
         values, single, group = skin_fit()
         print(", ".join(f"{name} {value}" for name, value in values.items()))
-        print(f"largest error {single * 100:.1f} % on single tracks, "
-              f"{group * 100:.1f} % on groups")
+        print(f"skin: largest error {single * 100:.1f} % on single tracks, "
+              f"{group * 100:.1f} % on groups, "
+              f"{time.monotonic() - began:.0f} s", flush=True)
     else:
         base, edge, worst = crowding_fit()
         print(f"base {base:.4f}, edge {edge:.4f}, largest track error "

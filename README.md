@@ -10,22 +10,25 @@ Low Loss Ka-band SPDT Switch for Time Modulated Array Beam Steering").
 
 ## Commands
 
-The commands below run from the root of a clone. The times are those of a
-fresh clone with an empty HOME, pinned to two cores (TIMES_RUN).
+The commands below run from the root of a clone. The times in parentheses
+are those of a fresh clone of a6d4e43 with an empty HOME, pinned to two
+cores, on 2026-12-23, while other runs held the other six cores of the
+machine. A quiet machine is about twice as fast (the whole CI run of
+f5c9233 took 1213 s on two cores).
 
 Build the two Python environments (`.venv` for the package and its tests,
 `.venv-kpex` for KLayout-PEX); every other make target does this first, and
-the package's commands are then in `.venv/bin` (T_ENV):
+the package's commands are then in `.venv/bin` (16 s):
 
     make env
 
 Build every netlist, layout and extraction of the committed designs and run
 the signoff of every configuration under `signoff/`, the main job
-(T_MAKE):
+(39 min):
 
     make
 
-Run the tests (T_TEST):
+Run the tests (6 min):
 
     make test
 
@@ -34,20 +37,21 @@ Build one design file into `build/netlist`, `build/gds` and `build/pex`
 the central cells on their own). The build prints each step as it goes,
 with the self-resonance of every spiral, and for the whole switch the
 partial inductance of each RF strap, which it also writes to
-`build/straps/spdt_ka.csv` (T_BUILD):
+`build/straps/spdt_ka.csv` (3 min for spdt_ka):
 
     .venv/bin/abirs build designs/spdt_ka.toml
 
 Run one bench of spdt_ka (`sp_through`, `sp_isolate`, `p1db`,
 `switching`) on the extraction of the last build at one corner and
-temperature, in `build/bench/NAME`, and print its figures (T_BENCH for
+temperature, in `build/bench/NAME`, and print its figures (5 s for
 sp_through):
 
     .venv/bin/abirs bench sp_through --corner ss --temp 125
 
 Rerun one bench of a sign-off configuration through signoff. The post
 scripts of the benches run as `python3 -m abirs...`, so the project's
-environment goes first on PATH:
+environment goes first on PATH. The command exits with 1 when a row is
+missed at that point, as the return-loss rows are today (9 s):
 
     PATH=$PWD/.venv/bin:$PATH signoff sim signoff/spdt_ka.toml sp_through --corner ss --at temp=125
 
@@ -57,7 +61,7 @@ The S-parameter benches also leave a Touchstone file of each run
 
 Check the loss at 30 GHz on the project's own extraction at tt and 27 C
 against the specification's row, the check behind the shunt_short_loss
-fault (T_LOSS):
+fault (5 s):
 
     make check-loss
 
@@ -65,20 +69,20 @@ Rerun the S-parameter benches with the inductance of every strap and
 ground return added to the extraction, at the nine points and under two
 port references, against the specification's rows. A line is printed for
 each finished run, and the misses stand in `signoff/pending` under
-`check-straps:` (T_STRAPS):
+`check-straps:` (4 min):
 
     make check-straps
 
 Remake the tables and plots of the datasheet (`doc/spdt_ka.rst`) from a
 build on which `make signoff` and `make check-straps` have run, naming the
-run that made it (T_DATASHEET):
+run that made it (6 s):
 
     make datasheet RUN="CI run of 1234abc, 2026-12-23, two cores"
 
 Redraw the layout picture of the datasheet and the capacitance reports
 (kpex against Magic). Both rebuild the committed designs first and rewrite
 `doc/spdt_ka_layout.png`, `doc/extraction_ka_cells.rst` and
-`doc/extraction_spdt_ka.rst` (T_PNG and T_CAP):
+`doc/extraction_spdt_ka.rst` (4 min each):
 
     make layout-png
     make cap-report
@@ -94,7 +98,7 @@ sections, and the closed-form capacitances per length from the
 two-dimensional electrostatic solve. Each fit prints its progress and ends
 with its largest error and elapsed time; copy the printed coefficients into
 `abirs/spiral_model.py` and `abirs/spiral_capacitance.py`, and rewrite the
-SPICE model (T_FITS):
+SPICE model (83, 108, 40 and 1 s):
 
     .venv/bin/python -m abirs.spiral_model --fit-inductance doc/spiral_inductance_fit.csv
     .venv/bin/python -m abirs.spiral_model --fit-coupling doc/spiral_coupling_fit.csv
@@ -102,14 +106,14 @@ SPICE model (T_FITS):
     .venv/bin/python -m abirs.spiral_model --write-lib models/inductor2.lib
 
 The skin factor of Rs comes from the two-dimensional current solve in the
-tests, whose fit this prints (T_SKIN):
+tests, whose fit this prints (8 min):
 
     .venv/bin/python tests/crosssection.py skin
 
 Pick the spiral of highest Q for an Ls under the self-resonance rule
 (at least 44 GHz with LB grounded), and compare the model with the ladder of
 the drawn winding for one spiral or for the table of `doc/method.rst`
-(T_LADDER):
+(2, 16 and 53 s):
 
     .venv/bin/python -m abirs.spiral_model --choose 1.0e-9
     .venv/bin/python -m abirs.winding_ladder --w 4 --s 2.1 --d 42.5 --turns 4 --case substrate
