@@ -107,10 +107,11 @@ def spdt_from(table: dict, where: str) -> Switch:
         if name not in table:
             raise DesignError(f"{where}: missing table {name}")
         values = _fields(table[name], DEVICE_KEYS, f"{where}.{name}")
-        if name in SHUNTS and values["fingers"] % 2:
+        fingers = values["fingers"]
+        if name in SHUNTS and fingers % 2:
             raise DesignError(f"{where}.{name}.fingers: a shunt device needs "
                               "an even count, so that both outer diffusions "
-                              f"are grounded sources (got {values['fingers']})")
+                              f"are grounded sources (got {fingers})")
         devices[name.upper()] = switch_from(dict(shared, **values),
                                             f"{where}.{name}")
     spirals = {}

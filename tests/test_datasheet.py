@@ -105,10 +105,10 @@ def test_empty_run_name_refused(capsys):
     assert datasheet.main(["--run", " "]) == 2
     assert "--run is empty" in capsys.readouterr().err
 
+
 # ----------------------------------------------------------------------------
 # Whole datasheet from a small build
 # ----------------------------------------------------------------------------
-
 
 def _table(path: Path, header: str, lines: list[str]) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -603,7 +603,7 @@ def test_coupling_fit_holds_the_drawn_k(tmp_path, monkeypatch, capsys):
                                                                abs=1e-12)
 
         # The coefficients are rounded to 4 decimals and every column is
-        # at most 1, so the normal equations hold to n 3 0.5e-4.
+        # at most 1, so the normal equations hold to n times 3 times 0.5e-4.
         columns = np.array([spiral_model._coupling_columns(spiral)
                             for spiral in spirals])
         assert np.all(np.abs(columns) <= 1)
