@@ -45,15 +45,15 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
 
     if arguments.command == "build":
+        from abirs import design
         from abirs.build import build as run_build
         start = time.monotonic()
         try:
-            lines = run_build(arguments.design, say=say)
+            run_build(arguments.design, say=say)
+            cells = list(design.load(arguments.design))
         except Exception as error:
             print(f"abirs build: error: {error}", file=sys.stderr)
             return 2
-        cells = [line.partition(":")[0] for line in lines
-                 if "kpex RC extraction" in line]
         say(f"abirs build {arguments.design}: {', '.join(cells)} built and "
             f"extracted in {time.monotonic() - start:.0f} s")
     elif arguments.command == "check-loss":

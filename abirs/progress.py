@@ -22,7 +22,10 @@ class Report(list):
         if self.printer:
             self.printer(line)
 
-    def __iadd__(self, lines: Iterable[str]) -> "Report":
+    def extend(self, lines: Iterable[str]) -> None:
         for line in lines:
             self.append(line)
+
+    def __iadd__(self, lines: Iterable[str]) -> "Report":
+        self.extend(lines)
         return self

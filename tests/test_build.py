@@ -43,6 +43,14 @@ def test_bad_design_ends_cleanly(tmp_path, monkeypatch, capsys, design,
     assert not (tmp_path / "build").exists()
 
 
+def test_area_error_names_the_spiral_tables(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["build", str(CASES / "spdt_large_spirals.toml")]) == 2
+    message = capsys.readouterr().err
+    assert "over the area limit of 120000 um2" in message
+    assert all(f"{table} " in message for table in ("l1", "l2", "l3", "l4"))
+
+
 # ----------------------------------------------------------------------------
 # Switch cell through layout and extraction
 # ----------------------------------------------------------------------------
