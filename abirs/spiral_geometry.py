@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from typing import NamedTuple
 
-from abirs.layout import rules
+from abirs import rules
 
 # ----------------------------------------------------------------------------
 # Constants

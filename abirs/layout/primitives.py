@@ -7,7 +7,7 @@ import math
 import klayout.db as db
 
 from abirs.layout import layers
-from abirs.layout.rules import value
+from abirs.rules import value
 
 DBU = 0.001
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5",

@@ -9,7 +9,7 @@ import klayout.db as db
 from abirs.layout.primitives import (box, cut_array, grid, label, layer,
                                      pin, substrate_tap, to_box, via,
                                      via_stack)
-from abirs.layout.rules import value
+from abirs.rules import value
 
 # ----------------------------------------------------------------------------
 # Fixed dimensions, um
