@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+from functools import lru_cache
 from typing import Mapping, NamedTuple, Sequence
 
 import numpy as np
@@ -28,6 +29,7 @@ class Bar(NamedTuple):
     end: tuple[float, float]
     width: float
     thickness: float
+    height: float = 0.0         # of the bar's middle, over the plane
 
     @property
     def length(self) -> float:
@@ -58,13 +60,29 @@ DEPTH = _section_nodes(THICKNESS_ORDER)
 # Self and mutual terms
 # ----------------------------------------------------------------------------
 
+@lru_cache(maxsize=4096)
 def segment_self(length: float, width: float, thickness: float) -> float:
     """Partial self inductance of a straight rectangular bar, in henries.
 
-    Sizes in um. L = mu0 l / (2 pi) [ln(2 l / (w + t)) + 0.5
-    + 0.2235 (w + t) / l] (Grover; Ruehli).
+    Sizes in um. The exact volume integral of a uniform current, which
+    stays right on a piece shorter than its width plus thickness, where
+    Grover's form for a long bar does not hold.
     """
-    if length <= 0 or width + thickness <= 0:
+    if not (length > 0 and width > 0 and thickness > 0):
+        raise ValueError("bar length and cross-section must be positive")
+    sizes = (length, width, thickness)
+    total = sum(_pyramid(sizes[axis], *(sizes[other] for other in
+                                         range(3) if other != axis))
+                for axis in range(3))
+    return MU_0 / (4 * math.pi) * 8 * total / (width * thickness) ** 2 * UM
+
+
+def grover_self(length: float, width: float, thickness: float) -> float:
+    """Grover's self inductance of a long bar, in henries; sizes in um.
+
+    L = mu0 l / (2 pi) [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l].
+    """
+    if not (length > 0 and width + thickness > 0):
         raise ValueError("bar length and cross-section must be positive")
     section = width + thickness
     return (MU_0 * length * UM / (2 * math.pi)
@@ -72,10 +90,47 @@ def segment_self(length: float, width: float, thickness: float) -> float:
                + 0.2235 * section / length))
 
 
+# The self term is 8 int (a - u)(b - v)(c - w) / r over the box a b c of
+# the bar. It is split into the three pyramids from the origin to the far
+# faces, on which the radial integral is a polynomial and the 1/r
+# singularity drops out, leaving a smooth integral over each face.
+
+FACE_ORDER = 6
+FACE_STEPS = (0.25, 1.0, 4.0)                # panel edges over the height
+
+
+def _face_nodes(size: float, height: float) -> tuple[np.ndarray, np.ndarray]:
+    """Gauss-Legendre panels on [0, size], graded towards 0 on the scale
+    of the pyramid's height, then doubling."""
+    edges = [0.0] + [height * step for step in FACE_STEPS
+                     if height * step < size]
+    while 0 < edges[-1] < size / 2:
+        edges.append(edges[-1] * 2)
+    edges.append(size)
+    nodes, weights = np.polynomial.legendre.leggauss(FACE_ORDER)
+    points, scales = [], []
+    for low, high in zip(edges, edges[1:]):
+        points.append(low + (nodes + 1) * (high - low) / 2)
+        scales.append(weights * (high - low) / 2)
+    return np.concatenate(points), np.concatenate(scales)
+
+
+def _pyramid(height: float, first: float, second: float) -> float:
+    """Share of the pyramid on the face at the height, over first by second."""
+    y, wy = _face_nodes(first, height)
+    z, wz = _face_nodes(second, height)
+    y, z = y[:, None], z[None, :]
+    weight = (first * second / 6 - (first * z + second * y) / 12
+              + y * z / 20)
+    radius = np.sqrt(height ** 2 + y ** 2 + z ** 2)
+    return float(height ** 2 * np.einsum("i,ij,j->", wy, weight / radius,
+                                         wz))
+
+
 def _filaments(bar: Bar) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Start points, common direction and weights of the filaments of a bar."""
-    start = np.array([*bar.start, 0.0])
-    end = np.array([*bar.end, 0.0])
+    start = np.array([*bar.start, bar.height])
+    end = np.array([*bar.end, bar.height])
     direction = (end - start) / bar.length
     lateral = np.array([-direction[1], direction[0], 0.0])
     vertical = np.array([0.0, 0.0, 1.0])
@@ -105,10 +160,11 @@ def _line_integral(points: np.ndarray, origins: np.ndarray,
 def mutual(segment_a: Bar, segment_b: Bar) -> float:
     """Partial mutual inductance of two straight bars, in henries.
 
-    Sizes in um. Both bars lie in one plane, with currents from start to
-    end. The Neumann integral mu0 / (4 pi) sum cos(angle) int int dl dl' / r
-    is averaged over filaments across the width and thickness of each bar,
-    with the inner line integral in closed form and the outer one by
+    Sizes in um. The bars run parallel to one plane, each at its own
+    height, with currents from start to end. The Neumann integral
+    mu0 / (4 pi) sum cos(angle) int int dl dl' / r is averaged over
+    filaments across the width and thickness of each bar, with the inner
+    line integral in closed form and the outer one by
     Gauss-Legendre panels.
     """
     starts_a, direction_a, weights_a = _filaments(segment_a)

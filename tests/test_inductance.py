@@ -6,9 +6,10 @@ import math
 
 import pytest
 
-from abirs.inductance import MU_0, Bar, mutual, partial_sum, segment_self
+from abirs.inductance import (MU_0, Bar, grover_self, mutual, partial_sum,
+                              segment_self)
 from abirs.spiral_geometry import Spiral, centerline
-from abirs.spiral_model import wheeler_inductance
+from abirs.spiral_model import series_inductance
 
 THICKNESS = {"TopMetal2": 3.0, "TopMetal1": 2.0}
 
@@ -68,22 +69,60 @@ def test_missing_thickness_fails():
     spiral = Spiral(5, 2.1, 60, 3)
     with pytest.raises(ValueError, match="TopMetal1"):
         partial_sum(centerline(spiral), {"TopMetal2": 3.0}, spiral.w)
-    with pytest.raises(ValueError, match="bar length and cross-section "
-                                         "must be positive"):
-        segment_self(0.0, 5.0, 3.0)
-    with pytest.raises(ValueError, match="must be positive"):
-        segment_self(100.0, -3.0, 3.0)
+    for sizes in ((0.0, 5.0, 3.0), (100.0, -3.0, 3.0), (100.0, 0.0, 3.0),
+                  (100.0, 5.0, 0.0)):
+        with pytest.raises(ValueError, match="bar length and cross-section "
+                                             "must be positive"):
+            segment_self(*sizes)
     assert segment_self(1e-3, 5.0, 3.0) > 0
 
 
-# The whole drawn centre line, leads included. With the published octagon
-# coefficients (4, 2.1, 50, 2) missed by 11.4 %; with the refit ones all
-# three hold.
-WHEELER_CASES = [Spiral(5, 2.1, 60, 3), Spiral(4, 2.1, 50, 2),
-                 Spiral(8, 3, 90, 2)]
+# ----------------------------------------------------------------------------
+# Self term of a bar
+# ----------------------------------------------------------------------------
+
+def volume_integral(length, width, thickness):
+    # the self term by adaptive cubature of its defining integral
+    from scipy import integrate
+
+    def kernel(w, v, u):
+        return ((length - u) * (width - v) * (thickness - w)
+                / math.sqrt(u * u + v * v + w * w))
+    value, _ = integrate.nquad(kernel, [[0, thickness], [0, width],
+                                        [0, length]],
+                               opts={"epsrel": 1e-9, "epsabs": 0})
+    return MU_0 / (4 * math.pi) * 8 * value / (width * thickness) ** 2 * 1e-6
 
 
-@pytest.mark.parametrize("spiral", WHEELER_CASES)
-def test_spiral_against_wheeler(spiral):
+@pytest.mark.parametrize("length, width, thickness", [
+    (1000.0, 4.0, 3.0), (500.0, 10.0, 3.0), (300.0, 2.1, 2.0)])
+def test_self_term_on_a_long_bar_is_grover(length, width, thickness):
+    assert segment_self(length, width, thickness) == pytest.approx(
+        grover_self(length, width, thickness), rel=0.005)
+
+
+@pytest.mark.parametrize("length, width, thickness", [
+    (9.0, 14.0, 3.0), (1.0, 4.0, 3.0), (50.0, 10.0, 3.0)])
+def test_self_term_on_a_short_bar_is_the_volume_integral(length, width,
+                                                         thickness):
+    assert segment_self(length, width, thickness) == pytest.approx(
+        volume_integral(length, width, thickness), rel=1e-6)
+
+
+def test_grover_misses_a_piece_shorter_than_its_section():
+    # the 9 um piece of a 14 um TopMetal2 strap, w + t = 17 um
+    exact = segment_self(9.0, 14.0, 3.0)
+    assert grover_self(9.0, 14.0, 3.0) / exact - 1 < -0.02
+    assert grover_self(1.0, 4.0, 3.0) / segment_self(1.0, 4.0, 3.0) > 2
+
+
+# The whole drawn centre line with its leads uncut, which the model's Ls
+# leaves out past the marker edge.
+LOOP_CASES = [Spiral(5, 2.1, 60, 3), Spiral(4, 2.1, 50, 2),
+              Spiral(8, 3, 90, 2)]
+
+
+@pytest.mark.parametrize("spiral", LOOP_CASES)
+def test_spiral_against_model(spiral):
     loop = partial_sum(centerline(spiral), THICKNESS, spiral.w)
-    assert loop == pytest.approx(wheeler_inductance(spiral), rel=0.10)
+    assert loop == pytest.approx(series_inductance(spiral), rel=0.10)
