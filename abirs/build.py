@@ -11,7 +11,7 @@ import klayout.db as db
 
 from abirs import design as design_file
 from abirs import (extract, junctions, limits, netlist, progress,
-                   spiral_model, strap_analysis, straps)
+                   spiral_coupling, spiral_model, strap_analysis, straps)
 from abirs.checks import spiral_check
 from abirs.layout import kit_pcells
 from abirs.layout import spdt as spdt_layout
@@ -138,11 +138,42 @@ def extract_cell(name: str, gds: Path, schematic: Path, scratch: Path,
 # Build
 # ----------------------------------------------------------------------------
 
+def check_fit_range(design_path: Path, design: dict) -> None:
+    """Refuse a spiral outside the model's fitted range before anything is
+    drawn."""
+    for name, item in design.items():
+        if isinstance(item, Spiral):
+            spirals = {f"[{name}]": item}
+        elif isinstance(item, design_file.Switch):
+            spirals = {f"[{name}.{label.lower()}]": spiral
+                       for label, spiral in item.spirals.items()}
+        else:
+            continue
+        for label, spiral in spirals.items():
+            try:
+                spiral_model.check_fit_range(spiral, label)
+            except spiral_model.FitRangeError as error:
+                raise BuildError(f"{design_path}: {error}") from error
+
+
+def spiral_pairs(plan: spdt_layout.Floorplan
+                 ) -> list[spiral_coupling.Pair]:
+    """Mutual inductance of every pair of the block's placed spirals."""
+    placed = {}
+    for name, (spiral, trans) in spdt_layout.placed_spirals(plan).items():
+        def place(point, trans=trans):
+            moved = trans * db.DPoint(*point)
+            return (moved.x, moved.y)
+        placed[name] = (spiral, spiral_coupling.placed_bars(spiral, place))
+    return spiral_coupling.pairs(placed)
+
+
 def build(design_path: Path, root: Path = Path("."),
           say: Callable[[str], None] | None = None) -> list[str]:
     """Build every cell of a design file; nothing is written on failure.
     Each report line goes to say as it is made."""
     design = design_file.load(design_path)
+    check_fit_range(design_path, design)
     build_dir = root / "build"
     staging = Path(tempfile.mkdtemp(prefix="abirs-build-"))
     report = progress.Report(say)
@@ -178,6 +209,11 @@ def build(design_path: Path, root: Path = Path("."),
                 report += straps.report(routed)
                 straps.write_csv(staging / "straps" / f"{name}.csv", routed,
                                  f"abirs build {design_path}")
+                coupled = spiral_pairs(plan)
+                report += spiral_coupling.report(coupled)
+                spiral_coupling.write_csv(
+                    staging / "straps" / f"{name}_spirals.csv", coupled,
+                    f"abirs build {design_path}")
                 strap_analysis.write_grounds(
                     staging / "straps" / f"{name}_grounds.csv",
                     spdt_layout.port_grounds(plan), f"{design_path}")

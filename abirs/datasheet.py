@@ -167,7 +167,7 @@ def design_lines(design: Path) -> list[str]:
     for name, spiral in switch.spirals.items():
         body.append([name, f"{spiral.w:g}", f"{spiral.s:g}", f"{spiral.d:g}",
                      str(spiral.turns),
-                     f"{spiral_model.wheeler_inductance(spiral) * 1e12:.0f}",
+                     f"{spiral_model.series_inductance(spiral) * 1e12:.0f}",
                      f"{spiral_model.quality(spiral):.1f}",
                      f"{spiral_model.self_resonance(spiral) / 1e9:.1f}"])
     lines += ["", *simple_table(["Spiral", "w um", "s um", "d um", "Turns",

@@ -25,19 +25,26 @@ from abirs.spiral_geometry import (CLEAR_ZONE, CROSSOVER_MARGIN, TOP, Spiral,
                                    vias_per_side)
 
 DESIGN_FREQUENCY = 33e9
-MAX_TURNS = 6
+MAX_TURNS = 5
 LIBRARY = Path("models/inductor2.lib")
 FIT_TABLE = Path("doc/spiral_inductance_fit.csv")
 
 # ----------------------------------------------------------------------------
 # Fitted coefficients
 # ----------------------------------------------------------------------------
-# K1 and K2 replace the published octagon values (2.25, 3.55), which read 9 to
-# 11 % above the partial-inductance sum of the drawn spirals. They are the
-# minimax fit of python -m abirs.spiral_model --fit-inductance over FIT_RANGE.
+# Ls is the data-fitted monomial of Mohan, Hershenson, Boyd and Lee, one set
+# for each turn count, L = beta d_out^a1 w^a2 d_avg^a3 s^a4 with sizes in um
+# and beta in pH. The modified Wheeler form with one K1 and K2 misses the
+# drawn sums by up to 8.7 % over FIT_RANGE. The sets are the minimax fit of
+# python -m abirs.spiral_model --fit-inductance.
 
-K1 = 1.9325
-K2 = 2.9862
+INDUCTANCE = {
+    1: ( 1.12263, -0.60275, -0.12496,  1.80218,  0.00030),
+    2: ( 4.31921, -1.60367, -0.07891,  2.78496, -0.03010),
+    3: ( 9.88668, -1.59788, -0.06768,  2.76098, -0.03428),
+    4: (18.78483, -1.60423, -0.05676,  2.74378, -0.03388),
+    5: (30.84326, -1.61189, -0.04685,  2.73367, -0.02950),
+}
 
 # The skin factor F of Rs is fitted by python tests/crosssection.py skin to
 # a two-dimensional current solve of the tracks of one side of the winding,
@@ -48,28 +55,29 @@ K2 = 2.9862
 #   M = a (t/s)^(e0 + e1 ln(w/t)) (n - 1)^(g0 + g1 ln(w/t)) (1 - k delta/t)
 
 SKIN = {"c0": 1.1826, "c1": 1.0944, "c2": 0.1256,
-        "a":  0.1648, "e0": 1.0155, "e1": -0.2093,
-        "g0": 0.6712, "g1": 0.1398, "k":  1.9502}
+        "a":  0.1647, "e0": 1.0124, "e1": -0.2067,
+        "g0": 0.6716, "g1": 0.1393, "k":  1.9482}
 
 # k between the two sections, a + b (d_out - d)/(d_out + d) + c p/(d_out + d)
-# for 1 to 6 turns, least squares on the partial sums of the two halves
+# for each turn count, least squares on the partial sums of the two halves
 # (python -m abirs.spiral_model --fit-coupling).
 
 SECTION_COUPLING = (
-    (-0.0365, -0.3913,  -1.2353),
-    ( 0.6922,  1.1175,  -7.6325),
-    ( 0.6817,  1.1546,  -9.5807),
-    ( 0.8465,  1.4623, -14.5539),
-    ( 0.8351,  1.4381, -16.9510),
-    ( 0.9028,  1.5490, -21.3309),
+    (-0.0367, -0.3822,  -1.2345),
+    ( 0.6920,  1.0881,  -7.5650),
+    ( 0.6817,  1.1311,  -9.4843),
+    ( 0.8467,  1.4350, -14.3911),
+    ( 0.8353,  1.4144, -16.7652),
 )
 
-FIT_RANGE = {"w": (5.0, 10.0), "s": (2.1, 4.0), "d": (51.0, 120.0),
-             "turns": (2, 4)}
-FIT_GRID = {"w": (5.0, 6.0, 7.0, 8.0, 10.0), "s": (2.1, 2.5, 3.0, 4.0),
-            "d": (45.0, 60.0, 75.0, 90.0, 105.0, 120.0),
-            "turns": (2, 3, 4)}
+FIT_RANGE = {"w": (2.1, 10.0), "s": (2.1, 5.0), "d": (15.0, 120.0),
+             "turns": (1, MAX_TURNS)}
+FIT_GRID = {"w": (2.1, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0),
+            "s": (2.1, 3.0, 4.0, 5.0),
+            "d": (15.0, 30.0, 45.0, 60.0, 75.0, 90.0, 105.0, 120.0),
+            "turns": tuple(range(1, MAX_TURNS + 1))}
 
+PICO = 1e-12
 TAN = math.sqrt(2) - 1
 FOOTPRINT = 2 * TAN                 # octagon area over flat-to-flat squared
 THICKNESS = {"TopMetal2": stack.TM2_THICKNESS * 1e6,
@@ -213,29 +221,51 @@ def _checked(spiral: Spiral) -> Spiral:
     return spiral
 
 
-def _wheeler(spiral: Spiral, k1: float, k2: float) -> float:
-    inner = spiral.d * 1e-6
-    outer = spiral.outer_diameter * 1e-6
-    average = (outer + inner) / 2
-    fill = (outer - inner) / (outer + inner)
-    return k1 * stack.MU_0 * spiral.turns ** 2 * average / (1 + k2 * fill)
+def _monomial(spiral: Spiral, coefficients: tuple) -> float:
+    beta, *powers = coefficients
+    outer, inner = spiral.outer_diameter, spiral.d
+    sizes = (outer, spiral.w, (outer + inner) / 2, spiral.s)
+    return beta * PICO * math.prod(size ** power for size, power
+                                   in zip(sizes, powers))
 
 
-def wheeler_inductance(spiral: Spiral) -> float:
+def series_inductance(spiral: Spiral) -> float:
     """Series inductance Ls in henries; spiral sizes in um."""
-    validate(spiral)
-    return _wheeler(spiral, K1, K2)
+    _checked(spiral)
+    return _monomial(spiral, INDUCTANCE[spiral.turns])
 
 
 # ----------------------------------------------------------------------------
 # Inductance fit
 # ----------------------------------------------------------------------------
 
+class FitRangeError(ValueError):
+    pass
+
+
+def _sizes(spiral: Spiral) -> dict[str, float]:
+    return {"w": spiral.w, "s": spiral.s, "d": spiral.d,
+            "turns": spiral.turns}
+
+
 def in_fit_range(spiral: Spiral) -> bool:
-    values = {"w": spiral.w, "s": spiral.s, "d": spiral.d,
-              "turns": spiral.turns}
-    return all(low - 1e-9 <= values[key] <= high + 1e-9
+    return all(low - 1e-9 <= _sizes(spiral)[key] <= high + 1e-9
                for key, (low, high) in FIT_RANGE.items())
+
+
+def check_fit_range(spiral: Spiral, name: str) -> None:
+    """Refuse a spiral outside the range that the model was fitted on."""
+    for key, (low, high) in FIT_RANGE.items():
+        value = _sizes(spiral)[key]
+        unit = "" if key == "turns" else " um"
+        if value < low - 1e-9:
+            raise FitRangeError(f"spiral {name}: {key} {value:g}{unit} is "
+                                f"under the model's fitted range, which "
+                                f"starts at {low:g}{unit}")
+        if value > high + 1e-9:
+            raise FitRangeError(f"spiral {name}: {key} {value:g}{unit} is "
+                                f"over the model's fitted range, which ends "
+                                f"at {high:g}{unit}")
 
 
 def drawn_inductance(spiral: Spiral) -> float:
@@ -249,67 +279,92 @@ def fit_grid() -> list[Spiral]:
     """The drawable geometries of FIT_GRID, each (w, s, turns) also at its
     least drawable d, rounded up to a whole um."""
     grid = []
-    for w in FIT_GRID["w"]:
-        for s in FIT_GRID["s"]:
-            for turns in FIT_GRID["turns"]:
-                least = float(math.ceil(least_inner_diameter(w, s, turns)))
+    low, high = FIT_RANGE["d"]
+    for turns in FIT_GRID["turns"]:
+        for w in FIT_GRID["w"]:
+            for s in FIT_GRID["s"]:
+                least = max(low, float(math.ceil(
+                    least_inner_diameter(w, s, turns))))
                 inner = sorted({least} | {d for d in FIT_GRID["d"]
                                           if d >= least})
-                grid += [Spiral(w, s, d, turns) for d in inner]
+                grid += [Spiral(w, s, d, turns) for d in inner if d <= high]
     return grid
 
 
-def fit_wheeler(geometries: list[Spiral], sums: list[float]
-                ) -> tuple[float, float, float]:
-    """Minimax K1 and K2 against the sums; returns K1, K2, largest error."""
-    from scipy.optimize import least_squares, minimize
+def fit_monomial(geometries: list[Spiral], sums: list[float]
+                 ) -> tuple[tuple[float, ...], float]:
+    """Minimax monomial of one turn count against the sums; returns beta
+    in pH and the four powers, rounded, and the largest error."""
+    from scipy.optimize import minimize
 
-    if not geometries or len(geometries) != len(sums):
-        raise ValueError(f"the fit needs one sum for each of at least one "
-                         f"geometry, not {len(sums)} for {len(geometries)}")
+    if len(geometries) < 5 or len(geometries) != len(sums):
+        raise ValueError(f"the fit needs one sum for each of at least five "
+                         f"geometries, not {len(sums)} for "
+                         f"{len(geometries)}")
+    if len({spiral.turns for spiral in geometries}) != 1:
+        raise ValueError("the fit takes one turn count at a time")
     if any(not (isinstance(value, float) and math.isfinite(value)
                 and value > 0) for value in sums):
         raise ValueError("every partial-inductance sum must be a positive "
                          "finite number")
 
-    def errors(k):
-        return [_wheeler(spiral, k[0], k[1]) / value - 1
-                for spiral, value in zip(geometries, sums)]
+    # least squares on the logarithms, then the minimax from there
+    columns = np.array([[1.0, *(math.log(size) for size in (
+        spiral.outer_diameter, spiral.w,
+        (spiral.outer_diameter + spiral.d) / 2, spiral.s))]
+        for spiral in geometries])
+    target = np.log(np.array(sums) / PICO)
+    start = np.linalg.lstsq(columns, target, rcond=None)[0]
 
-    start = least_squares(errors, [2.25, 3.55]).x
-    best = minimize(lambda k: max(abs(e) for e in errors(k)), start,
-                    method="Nelder-Mead",
-                    options={"xatol": 1e-6, "fatol": 1e-9, "maxiter": 4000})
-    k1, k2 = (round(value, 4) for value in best.x)
-    return k1, k2, max(abs(e) for e in errors((k1, k2)))
+    def worst(vector):
+        return float(np.max(np.abs(np.exp(columns @ vector - target) - 1)))
+    best = minimize(worst, start, method="Nelder-Mead",
+                    options={"xatol": 1e-9, "fatol": 1e-12,
+                             "maxiter": 40000, "maxfev": 40000})
+    coefficients = (round(math.exp(best.x[0]), 5),
+                    *(round(float(value), 5) for value in best.x[1:]))
+    errors = [_monomial(spiral, coefficients) / value - 1
+              for spiral, value in zip(geometries, sums)]
+    return coefficients, max(abs(error) for error in errors)
 
 
-def write_fit_table(path: Path, workers: int) -> tuple[float, float, float]:
+def write_fit_table(path: Path, workers: int
+                    ) -> dict[int, tuple[tuple[float, ...], float]]:
+    """Fit every turn count; coefficients and largest error by turns."""
     geometries = fit_grid()
     began = time.monotonic()
     sums = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for value in pool.map(drawn_inductance, geometries):
             sums.append(value)
-            if len(sums) % 20 == 0 or len(sums) == len(geometries):
+            if len(sums) % 50 == 0 or len(sums) == len(geometries):
                 print(f"fit-inductance: {len(sums)} of {len(geometries)} "
                       f"drawn sums, {time.monotonic() - began:.0f} s",
                       flush=True)
-    k1, k2, worst = fit_wheeler(geometries, sums)
+    fits = {}
+    for turns in FIT_GRID["turns"]:
+        rows = [(spiral, value) for spiral, value in zip(geometries, sums)
+                if spiral.turns == turns]
+        fits[turns] = fit_monomial([spiral for spiral, _ in rows],
+                                   [value for _, value in rows])
     with open(path, "w", newline="") as handle:
         handle.write("# Generated by python -m abirs.spiral_model "
                      f"--fit-inductance {path}; do not edit.\n")
-        handle.write(f"# K1 = {k1}, K2 = {k2}, largest error "
-                     f"{worst * 100:.2f} %\n")
+        handle.write("# L = beta d_out^a1 w^a2 d_avg^a3 s^a4; "
+                     + "; ".join(f"{turns} turns beta {c[0]} a1 {c[1]} a2 "
+                                 f"{c[2]} a3 {c[3]} a4 {c[4]} largest error "
+                                 f"{worst * 100:.2f} %"
+                                 for turns, (c, worst) in fits.items())
+                     + "\n")
         table = csv.writer(handle)
         table.writerow(["w_um", "s_um", "d_um", "turns", "sum_pH",
-                        "wheeler_pH", "error_pct"])
+                        "model_pH", "error_pct"])
         for spiral, value in zip(geometries, sums):
-            model = _wheeler(spiral, k1, k2)
+            model = _monomial(spiral, fits[spiral.turns][0])
             table.writerow([spiral.w, spiral.s, spiral.d, spiral.turns,
                             f"{value * 1e12:.2f}", f"{model * 1e12:.2f}",
                             f"{(model / value - 1) * 100:.2f}"])
-    return k1, k2, worst
+    return fits
 
 
 # ----------------------------------------------------------------------------
@@ -727,7 +782,7 @@ def elements(spiral: Spiral, sections: int = SECTIONS) -> Elements:
         raise ValueError(f"the model has 1 or 2 sections, not {sections}")
     values = per_length(spiral)
     series = ladder(spiral)
-    ls = wheeler_inductance(spiral)
+    ls = series_inductance(spiral)
     main = ls - series.inductance
     k = section_coupling(spiral)
     end, ground = _ground_weights(spiral, values)
@@ -878,9 +933,9 @@ def self_resonance(spiral: Spiral, sections: int = SECTIONS,
 
 BAND_TOP        = 40e9       # Hz
 RESONANCE_RULE  = 1.1
-CHOOSER_GRID = {"w": (2.1, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0),
-                "s": (2.1, 3.0, 4.0, 5.0), "turns": (1, 2, 3, 4, 5)}
-CHOOSER_D = (15.0, 120.0)    # um, inner diameters searched
+CHOOSER_GRID = {"w": FIT_GRID["w"], "s": FIT_GRID["s"],
+                "turns": FIT_GRID["turns"]}
+CHOOSER_D = FIT_RANGE["d"]   # um, inner diameters searched
 D_STEP = 0.5                 # um, d is rounded up to this step
 
 
@@ -897,7 +952,7 @@ def rule_line(label: str, spiral: Spiral,
     """Build report line of one spiral with its self-resonance."""
     resonance = self_resonance(spiral)
     line = (f"{label}: w {spiral.w:g} s {spiral.s:g} d {spiral.d:g} "
-            f"n {spiral.turns}, Ls {wheeler_inductance(spiral) * 1e12:.0f} "
+            f"n {spiral.turns}, Ls {series_inductance(spiral) * 1e12:.0f} "
             f"pH, self-resonance {resonance / 1e9:.1f} GHz with LB grounded")
     if resonance < least_resonance(band_top):
         line += (f", under the rule's {least_resonance(band_top) / 1e9:.1f}"
@@ -926,12 +981,14 @@ def choose(inductance: float, band_top: float = BAND_TOP,
                     continue
 
                 def excess(d):
-                    return _wheeler(Spiral(w, s, d, turns), K1, K2) \
+                    return series_inductance(Spiral(w, s, d, turns)) \
                         - inductance
                 if excess(low) > 0 or excess(high) < 0:
                     continue
                 d = math.ceil(brentq(excess, low, high) / D_STEP) * D_STEP
                 spiral = Spiral(w, s, min(d, high), turns)
+                check_fit_range(spiral, f"w {w:g} s {s:g} d {spiral.d:g} "
+                                f"n {turns} of the chooser")
                 try:
                     resonance = self_resonance(spiral)
                 except ValueError:
@@ -1095,8 +1152,16 @@ def _coupling_text(turns: int) -> str:
             f" {_signed(c)}*pitch/(dout + d)")
 
 
+def _inductance_text(turns: int) -> str:
+    beta, *powers = INDUCTANCE[turns]
+    sizes = ("dout", "w", "(dout + d)/2", "s")
+    return f"{_number(beta * PICO)}" + "".join(
+        f"*pow({size}/1e-6, {_number(power)})"
+        for size, power in zip(sizes, powers))
+
+
 def _by_turns(text) -> str:
-    # nr_r outside 1 to 6 ends in 1/0, which stops ngspice
+    # nr_r outside the fitted turn counts ends in 1/0, which stops ngspice
     branches = [f"nr_r == {n} ? ({text(n)}) :"
                 for n in range(1, MAX_TURNS + 1)]
     return "\n+   " + "\n+   ".join(branches) + " 1/0"
@@ -1133,8 +1198,7 @@ BODY = """\
 .param thalfb = {{rtb/2}}
 {ladder}
 * inductance
-.param lval   = {{{k1}*{mu0}*nr_r^2*(dout + d)/2
-+               /(1 + {k2}*(dout - d)/(dout + d))}}
+.param lval   = {{{inductance}}}
 .param ksec   = {{{coupling}}}
 .param lsec   = {{(lval - 2*(sal1 + sal2))/(2*(1 + ksec))}}
 * capacitance per length
@@ -1240,7 +1304,7 @@ def spice_library() -> str:
         "via_pitch": _number(via_pitch / 1e6),
         "rvia": _number(stack.TOPVIA2_RESISTANCE),
         "rhosub": _number(stack.SUBSTRATE_RESISTIVITY),
-        "k1": _number(K1), "k2": _number(K2),
+        "inductance": _by_turns(_inductance_text),
         "coupling": _by_turns(_coupling_text),
         "c_coupling": spiral_capacitance.spice_coupling(),
         "c_edge": spiral_capacitance.spice_ground_edge(),
@@ -1282,7 +1346,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--write-lib", type=Path, metavar="PATH",
                         help="write the SPICE library of the model")
     parser.add_argument("--fit-inductance", type=Path, metavar="PATH",
-                        help="refit K1 and K2 and write the fit table")
+                        help="refit the inductance and write the fit table")
     parser.add_argument("--fit-coupling", type=Path, metavar="PATH",
                         help="refit the section coupling and write its table")
     parser.add_argument("--choose", type=float, metavar="HENRIES",
@@ -1311,9 +1375,13 @@ def main(argv: list[str] | None = None) -> int:
               f"{time.monotonic() - began:.0f} s", flush=True)
     if args.fit_inductance is not None:
         began = time.monotonic()
-        k1, k2, worst = write_fit_table(args.fit_inductance, args.workers)
-        print(f"fit-inductance: K1 = {k1}, K2 = {k2}, largest error "
-              f"{worst * 100:.2f} % over {len(fit_grid())} geometries, "
+        fits = write_fit_table(args.fit_inductance, args.workers)
+        for turns, (coefficients, worst) in fits.items():
+            print(f"fit-inductance: {turns} turns, beta {coefficients[0]} "
+                  f"a1 {coefficients[1]} a2 {coefficients[2]} a3 "
+                  f"{coefficients[3]} a4 {coefficients[4]}, largest error "
+                  f"{worst * 100:.2f} %", flush=True)
+        print(f"fit-inductance: {len(fit_grid())} geometries, "
               f"{time.monotonic() - began:.0f} s", flush=True)
     if args.write_lib is not None:
         write_library(args.write_lib)

@@ -682,8 +682,8 @@ def _ghz(value: float | None) -> str:
 TABLE = (("single turn", Spiral(4.0, 2.1, 60.0, 1)),
          ("spiral_test", Spiral(4.0, 5.0, 60.5, 3)),
          ("first spiral_test", Spiral(5.0, 2.1, 60.0, 3)),
-         ("L1 of spdt_ka", Spiral(4.0, 2.1, 49.0, 3)),
-         ("L4 of spdt_ka", Spiral(4.0, 2.1, 42.5, 4)))
+         ("L1 of spdt_ka", Spiral(4.0, 2.1, 50.5, 3)),
+         ("L4 of spdt_ka", Spiral(4.0, 2.1, 43.0, 4)))
 
 
 class Row(NamedTuple):

@@ -244,12 +244,11 @@ def _skin_samples() -> tuple[list, list]:
     return singles, groups
 
 
-def skin_fit() -> tuple[dict[str, float], float, float]:
-    """Coefficients, rounded to 4 places, and the largest relative errors
-    of single tracks and of TopMetal2 groups."""
+def skin_fit(singles: list, groups: list) -> dict[str, float]:
+    """Unrounded coefficients, the first bracket by least squares on the
+    single tracks and M by the least worst error on the groups."""
     from scipy.optimize import least_squares, minimize
 
-    singles, groups = _skin_samples()
     rows = np.array([[1.0, depth / width, math.log(width / thickness)]
                      for width, thickness, depth, _ in singles])
     targets = np.array([value for *_, value in singles])
@@ -258,41 +257,86 @@ def skin_fit() -> tuple[dict[str, float], float, float]:
     top = stack.TM2_THICKNESS / UM
 
     def coefficients(values) -> dict[str, float]:
-        return dict(zip(SKIN_NAMES, [*first, *values]))
+        return dict(zip(SKIN_NAMES, map(float, [*first, *values])))
 
-    def errors(values) -> np.ndarray:
+    def factors(values) -> np.ndarray:
         c = coefficients(values)
         return np.array([skin_factor(c, turns, width, space, top, depth)
-                         / value - 1
-                         for turns, width, space, depth, value in groups])
+                         for turns, width, space, depth, _ in groups])
+
+    turns, width, space, depth, value = np.array(groups).T
+    single = np.array([single_factor(coefficients([]), width, top, depth)
+                       for _, width, _, depth, _ in groups])
+    shape = np.log(width / top)
+    spacing, count = np.log(top / space), np.log(turns - 1)
+
+    def errors(values) -> np.ndarray:
+        return factors(values) / value - 1
+
+    def jacobian(values) -> np.ndarray:
+        a, _, _, _, _, k = values
+        scale = (factors(values) - single) / value
+        return np.column_stack([scale / a, scale * spacing,
+                                scale * spacing * shape, scale * count,
+                                scale * count * shape,
+                                -scale * depth / (top - k * depth)])
 
     # least squares first, then the worst error made least from there
-    start = least_squares(errors, [0.1, 0.8, 0.0, 0.75, 0.2, 1.0]).x
-    best = start
-    for _ in range(3):
-        best = minimize(lambda values: np.max(np.abs(errors(values))), best,
-                        method="Nelder-Mead",
-                        options={"maxiter": 40000, "maxfev": 40000,
-                                 "xatol": 1e-8, "fatol": 1e-10}).x
-    rounded = {name: round(float(value), 4)
-               for name, value in coefficients(best).items()}
-    single_worst = max(abs(single_factor(rounded, width, thickness, depth)
-                           / value - 1)
-                       for width, thickness, depth, value in singles)
-    group_worst = max(abs(skin_factor(rounded, turns, width, space, top,
-                                      depth) / value - 1)
-                      for turns, width, space, depth, value in groups)
-    return rounded, single_worst, group_worst
+    start = least_squares(errors, [0.1, 0.8, 0.0, 0.75, 0.2, 1.0],
+                          jac=jacobian).x
+
+    # Nelder-Mead on the largest error stalled short of the optimum, at a
+    # point that moved with the last bits of the solve, and those change
+    # with the BLAS thread count. The bound form below converges to the
+    # point where seven groups share the largest error.
+    size = len(groups)
+    bounds = {"type": "ineq",
+              "fun": lambda z: np.concatenate([z[-1] - errors(z[:-1]),
+                                               z[-1] + errors(z[:-1])]),
+              "jac": lambda z: np.block([
+                  [-jacobian(z[:-1]), np.ones((size, 1))],
+                  [jacobian(z[:-1]), np.ones((size, 1))]])}
+    result = minimize(lambda z: z[-1],
+                      np.append(start, np.max(np.abs(errors(start)))),
+                      jac=lambda z: np.eye(z.size)[-1], method="SLSQP",
+                      constraints=[bounds],
+                      options={"maxiter": 200, "ftol": 1e-15})
+    if not result.success:
+        raise RuntimeError(f"skin fit: {result.message}")
+    return coefficients(result.x[:-1])
+
+
+def skin_worst(coefficients: dict[str, float], singles: list,
+               groups: list) -> tuple[float, float]:
+    """Largest relative errors of single tracks and of TopMetal2 groups."""
+    top = stack.TM2_THICKNESS / UM
+    single = max(abs(single_factor(coefficients, width, thickness, depth)
+                     / value - 1)
+                 for width, thickness, depth, value in singles)
+    group = max(abs(skin_factor(coefficients, turns, width, space, top,
+                                depth) / value - 1)
+                for turns, width, space, depth, value in groups)
+    return single, group
 
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["skin"]:
+        from abirs.spiral_model import SKIN
+
         began = time.monotonic()
-        values, single, group = skin_fit()
-        print(", ".join(f"{name} {value}" for name, value in values.items()))
-        print(f"skin: largest error {single * 100:.1f} % on single tracks, "
-              f"{group * 100:.1f} % on groups, "
-              f"{time.monotonic() - began:.0f} s", flush=True)
+        singles, groups = _skin_samples()
+        fitted = skin_fit(singles, groups)
+        rounded = {name: round(value, 4) for name, value in fitted.items()}
+        print(", ".join(f"{name} {value}" for name, value in rounded.items()))
+        print("skin: unrounded "
+              + ", ".join(f"{name} {value:.8f}"
+                          for name, value in fitted.items()))
+        for label, values in (("fit", rounded), ("model", SKIN)):
+            single, group = skin_worst(values, singles, groups)
+            print(f"skin: largest error of the {label}'s coefficients "
+                  f"{single * 100:.2f} % on single tracks, "
+                  f"{group * 100:.2f} % on groups")
+        print(f"skin: {time.monotonic() - began:.0f} s", flush=True)
     else:
         base, edge, worst = crowding_fit()
         print(f"base {base:.4f}, edge {edge:.4f}, largest track error "

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from abirs import bias, build, cli, extract, ngspice
+from abirs import bias, build, cli, design, extract, ngspice
 from abirs.layout import kit_pcells, layers
 
 CASES = Path(__file__).parent / "cases" / "build"
@@ -32,6 +32,20 @@ VDD = 1.2
      "spirals do not fit"),
     ("spdt_odd_shunt.toml", "spdt_odd_shunt.toml:spdt_ka.m2.fingers: a "
      "shunt device needs an even count"),
+    ("range_w_under.toml", "range_w_under.toml: spiral [spiral_test]: w "
+     "2.05 um is under the model's fitted range, which starts at 2.1 um"),
+    ("range_w_over.toml", "spiral [spiral_test]: w 10.05 um is over the "
+     "model's fitted range, which ends at 10 um"),
+    ("range_s_under.toml", "spiral [spiral_test]: s 2.05 um is under the "
+     "model's fitted range, which starts at 2.1 um"),
+    ("range_s_over.toml", "spiral [spiral_test]: s 5.05 um is over the "
+     "model's fitted range, which ends at 5 um"),
+    ("range_d_over.toml", "spiral [spiral_test]: d 120.05 um is over the "
+     "model's fitted range, which ends at 120 um"),
+    ("range_turns_over.toml", "spiral [spiral_test]: turns 6 is over the "
+     "model's fitted range, which ends at 5"),
+    ("spdt_range_l3.toml", "spiral [spdt_ka.l3]: w 10.5 um is over the "
+     "model's fitted range"),
 ])
 def test_bad_design_ends_cleanly(tmp_path, monkeypatch, capsys, design,
                                  words):
@@ -41,6 +55,21 @@ def test_bad_design_ends_cleanly(tmp_path, monkeypatch, capsys, design,
     assert status != 0
     assert message.startswith("abirs build: error:") and words in message
     assert not (tmp_path / "build").exists()
+
+
+def test_inner_diameter_under_the_range_cannot_be_drawn(tmp_path,
+                                                        monkeypatch, capsys):
+    # every drawable spiral has d over 15.2 um, above the range's 15 um
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["build", str(CASES / "range_d_under.toml")]) != 0
+    message = capsys.readouterr().err
+    assert "cannot be drawn" in message and "d >= 15.210 um" in message
+    assert not (tmp_path / "build").exists()
+
+
+def test_spiral_on_the_range_edges_is_taken():
+    path = CASES / "range_edges.toml"
+    build.check_fit_range(path, design.load(path))
 
 
 def test_area_error_names_the_spiral_tables(tmp_path, monkeypatch, capsys):

@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abirs import ngspice, spiral_model
-from abirs.spiral_geometry import GeometryError, Spiral, centerline
+from abirs import ngspice, spiral_model, stack
+from abirs.spiral_geometry import (GeometryError, Spiral, centerline,
+                                   least_inner_diameter)
 
 import crosssection
 
@@ -56,7 +57,8 @@ FREQUENCIES = (1e9, 26.5e9, 40e9, 52e9)
 @pytest.mark.parametrize("temperature", [-40.0, 27.0, 125.0])
 def test_python_and_spice_impedance_agree(temperature, tmp_path):
     geometries = GEOMETRIES + [FOUR_TURNS, Spiral(3, 2.1, 40, 1),
-                               Spiral(3, 2.1, 40, 5), Spiral(3, 2.1, 40, 6)]
+                               Spiral(3, 2.1, 40, 5), Spiral(2.1, 2.1, 16, 1),
+                               Spiral(10, 5, 120, 5)]
     body, control = [f".temp {temperature}"], []
     for index, geometry in enumerate(geometries):
         for sections in (1, 2):
@@ -177,27 +179,28 @@ def test_re_z_from_transient_matches_ac(tmp_path):
 
 
 def test_every_turn_count_evaluates(tmp_path):
-    geometries = [Spiral(3, 2.1, 40, n) for n in range(1, 7)]
+    counts = range(1, spiral_model.MAX_TURNS + 1)
+    geometries = [Spiral(3, 2.1, 40, n) for n in counts]
     body = [instance(str(n), f"a{n} 0 0", geometry)
-            for n, geometry in enumerate(geometries, 1)]
-    body += [f"I{n} 0 a{n} dc 0 ac 1" for n in range(1, 7)]
+            for n, geometry in zip(counts, geometries)]
+    body += [f"I{n} 0 a{n} dc 0 ac 1" for n in counts]
     control = ["ac lin 1 33e9 33e9"]
-    for n in range(1, 7):
+    for n in counts:
         control += impedance_prints(str(n), f"a{n}")
     found = ngspice.figures(ngspice.run(deck(body, control), tmp_path))
-    for n, geometry in enumerate(geometries, 1):
+    for n, geometry in zip(counts, geometries):
         assert found_impedance(found, str(n)) == pytest.approx(
             spiral_model.impedance(geometry, 33e9), rel=1e-5)
 
 
-def test_seven_turns_stop_ngspice(tmp_path):
-    body = [instance("1", "a 0 0", Spiral(3, 2.1, 40, 7)),
-            "I1 0 a dc 0 ac 1"]
+def test_turns_past_the_model_stop_ngspice(tmp_path):
+    past = Spiral(3, 2.1, 40, spiral_model.MAX_TURNS + 1)
+    body = [instance("1", "a 0 0", past), "I1 0 a dc 0 ac 1"]
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck(body, ["ac lin 1 33e9 33e9", "print v(a)"]),
                     tmp_path)
     with pytest.raises(ValueError):
-        spiral_model.elements(Spiral(3, 2.1, 40, 7))
+        spiral_model.elements(past)
 
 
 def test_sections_other_than_one_or_two_refused():
@@ -282,107 +285,167 @@ def test_postsim_with_end_branches_matches_model(geometry, tmp_path):
 # ----------------------------------------------------------------------------
 
 
-# spiral_test, the corners of the fit range that can be drawn, and its middle
+# the first spiral_test, the corners of the fit range that can be drawn,
+# the four spirals of spdt_ka and points between the grid's
 FIT_CASES = [Spiral(5, 2.1, 60, 3),
-             Spiral(5, 2.1, 51, 2), Spiral(5, 2.1, 120, 4),
-             Spiral(5, 4, 60, 4), Spiral(10, 2.1, 92, 2),
-             Spiral(10, 4, 101, 4), Spiral(10, 4, 120, 2),
-             Spiral(7, 3, 82, 3)]
+             Spiral(2.1, 2.1, 16, 1), Spiral(10, 5, 120, 1),
+             Spiral(2.1, 5, 120, 2), Spiral(10, 2.1, 92, 2),
+             Spiral(2.1, 2.1, 27, 5), Spiral(10, 5, 120, 5),
+             Spiral(4, 2.1, 50.5, 3), Spiral(4, 2.1, 66, 2),
+             Spiral(4, 2.1, 43, 4), Spiral(7, 3.5, 82, 3),
+             Spiral(2.5, 4.5, 56, 4), Spiral(9, 2.5, 110, 2)]
 
 
 @pytest.mark.parametrize("geometry", FIT_CASES,
                          ids=[f"w{g.w}s{g.s}d{g.d}n{g.turns}"
                               for g in FIT_CASES])
-def test_refit_wheeler_against_drawn_sum(geometry):
+def test_inductance_against_drawn_sum(geometry):
     assert spiral_model.in_fit_range(geometry)
-    assert spiral_model.wheeler_inductance(geometry) == pytest.approx(
+    assert spiral_model.series_inductance(geometry) == pytest.approx(
         spiral_model.drawn_inductance(geometry), rel=0.03)
+
+
+def random_geometries(count: int, seed: int) -> list[Spiral]:
+    """Drawable geometries drawn evenly over the fitted range, d on the
+    0.5 um step of the chooser."""
+    import random
+    draw, found = random.Random(seed), []
+    while len(found) < count:
+        turns = draw.randint(1, spiral_model.MAX_TURNS)
+        w = round(draw.uniform(*spiral_model.FIT_RANGE["w"]), 1)
+        s = round(draw.uniform(*spiral_model.FIT_RANGE["s"]), 1)
+        low = max(15.0, math.ceil(least_inner_diameter(w, s, turns) * 2) / 2)
+        if low < spiral_model.FIT_RANGE["d"][1]:
+            top = spiral_model.FIT_RANGE["d"][1]
+            found.append(Spiral(w, s, round(draw.uniform(low, top) * 2) / 2,
+                                turns))
+    return found
+
+
+def test_inductance_between_grid_points():
+    errors = [spiral_model.series_inductance(geometry)
+              / spiral_model.drawn_inductance(geometry) - 1
+              for geometry in random_geometries(24, 20261223)]
+    print(f"24 geometries off the grid: largest error "
+          f"{max(abs(e) for e in errors) * 100:.2f} %")
+    assert max(abs(e) for e in errors) < 0.025
 
 
 def test_tank_of_the_56_um_cell():
     # The 56 um switch cell has Coff = 23.58 fF (cell_ac at tt and 27 C),
     # so Ls = 0.986 nH resonates it at 33 GHz. A 5 um, 2.1 um, three-turn
-    # spiral is sized for that Ls with the published coefficients and with
-    # the refit ones, and each is resonated with the drawn partial sum.
+    # spiral is sized for that Ls with the published Wheeler coefficients
+    # and with the model, and each is resonated with the drawn partial sum.
     from scipy.optimize import brentq
     coff = 23.58e-15
     target = 1 / ((2 * math.pi * spiral_model.DESIGN_FREQUENCY) ** 2 * coff)
 
-    def sized(k1, k2):
-        inner = brentq(lambda d: spiral_model._wheeler(
-            Spiral(5, 2.1, d, 3), k1, k2) - target, 51, 200)
-        return Spiral(5, 2.1, round(inner, 1), 3)
+    def published(spiral):
+        inner, outer = spiral.d * 1e-6, spiral.outer_diameter * 1e-6
+        return (2.25 * stack.MU_0 * 9 * (outer + inner) / 2
+                / (1 + 3.55 * (outer - inner) / (outer + inner)))
 
     resonance = {}
-    for label, (k1, k2) in (("published", (2.25, 3.55)),
-                            ("refit", (spiral_model.K1, spiral_model.K2))):
-        geometry = sized(k1, k2)
+    for label, value in (("published", published),
+                         ("model", spiral_model.series_inductance)):
+        inner = brentq(lambda d: value(Spiral(5, 2.1, d, 3)) - target,
+                       51, 120)
+        geometry = Spiral(5, 2.1, round(inner, 1), 3)
         drawn = spiral_model.drawn_inductance(geometry)
         resonance[label] = 1 / (2 * math.pi * math.sqrt(drawn * coff))
         print(f"{label}: d = {geometry.d} um, drawn Ls {drawn * 1e12:.0f} "
               f"pH, tank at {resonance[label] / 1e9:.2f} GHz, Q(33 GHz) "
               f"{spiral_model.q_equation2(geometry):.1f}")
     assert resonance["published"] > 1.03 * spiral_model.DESIGN_FREQUENCY
-    assert resonance["refit"] == pytest.approx(
+    assert resonance["model"] == pytest.approx(
         spiral_model.DESIGN_FREQUENCY, rel=0.015)
 
 
-def test_wheeler_value():
-    assert spiral_model.wheeler_inductance(GEOMETRIES[0]) == pytest.approx(
-        1.0041e-9, rel=1e-3)
+def test_inductance_value():
+    # the first turn count's monomial, by hand
+    beta, *powers = spiral_model.INDUCTANCE[3]
+    geometry = GEOMETRIES[0]
+    outer = geometry.outer_diameter
+    hand = beta * 1e-12 * (outer ** powers[0] * geometry.w ** powers[1]
+                           * ((outer + geometry.d) / 2) ** powers[2]
+                           * geometry.s ** powers[3])
+    assert spiral_model.series_inductance(geometry) == pytest.approx(
+        hand, rel=1e-12)
+    assert spiral_model.series_inductance(geometry) == pytest.approx(
+        0.99e-9, rel=0.02)
+
+
+EDGES = [Spiral(2.1, 2.1, 60, 3), Spiral(10, 5, 120, 5),
+         Spiral(2.1, 2.1, 16, 1)]
+OUTSIDE = [(Spiral(2.09, 2.1, 60, 3), "w 2.09 um is under"),
+           (Spiral(10.01, 2.1, 100, 3), "w 10.01 um is over"),
+           (Spiral(5, 2.09, 60, 3), "s 2.09 um is under"),
+           (Spiral(5, 5.01, 60, 3), "s 5.01 um is over"),
+           (Spiral(5, 2.1, 120.01, 3), "d 120.01 um is over"),
+           (Spiral(2.1, 2.1, 60, 6), "turns 6 is over")]
 
 
 def test_fit_range_edges():
-    inside = Spiral(5, 2.1, 60, 3)
-    assert spiral_model.in_fit_range(inside)
-    assert spiral_model.in_fit_range(Spiral(10, 4, 120, 4))
-    assert spiral_model.in_fit_range(Spiral(5, 2.1, 51, 2))
-    for outside in (Spiral(4.9, 2.1, 60, 3), Spiral(10.1, 2.1, 100, 3),
-                    Spiral(5, 2.0, 60, 3), Spiral(5, 4.1, 60, 3),
-                    Spiral(5, 2.1, 50.9, 3), Spiral(5, 2.1, 121, 3),
-                    Spiral(5, 2.1, 60, 1), Spiral(5, 2.1, 60, 5)):
+    for inside in EDGES:
+        assert spiral_model.in_fit_range(inside)
+        spiral_model.check_fit_range(inside, "edge")
+    for outside, words in OUTSIDE:
         assert not spiral_model.in_fit_range(outside)
+        with pytest.raises(spiral_model.FitRangeError,
+                           match=f"spiral test: {words}"):
+            spiral_model.check_fit_range(outside, "test")
+    assert not spiral_model.in_fit_range(Spiral(2.1, 2.1, 14.99, 1))
+
+
+def monomial_sums(geometries, coefficients):
+    return [spiral_model._monomial(g, coefficients) for g in geometries]
 
 
 def test_fit_finds_known_coefficients_and_worst_error():
-    geometries = FIT_CASES[:4]
-    exact = [spiral_model._wheeler(g, 2.0, 3.0) for g in geometries]
-    k1, k2, worst = spiral_model.fit_wheeler(geometries, exact)
-    assert (k1, k2) == pytest.approx((2.0, 3.0), abs=2e-4)
+    geometries = [g for g in spiral_model.fit_grid() if g.turns == 3][::7]
+    known = (9.5, -1.6, -0.07, 2.76, -0.03)
+    coefficients, worst = spiral_model.fit_monomial(
+        geometries, monomial_sums(geometries, known))
+    assert coefficients == pytest.approx(known, abs=2e-4)
     assert worst < 1e-4
 
     # one sum 5 % low, then the same sum moved to the other end of the list
-    for index in (0, 3):
-        skewed = list(exact)
+    for index in (0, len(geometries) - 1):
+        skewed = monomial_sums(geometries, known)
         skewed[index] *= 0.95
-        k1, k2, worst = spiral_model.fit_wheeler(geometries, skewed)
-        errors = [spiral_model._wheeler(g, k1, k2) / value - 1
+        coefficients, worst = spiral_model.fit_monomial(geometries, skewed)
+        errors = [spiral_model._monomial(g, coefficients) / value - 1
                   for g, value in zip(geometries, skewed)]
         assert worst == pytest.approx(max(abs(e) for e in errors), rel=1e-9)
-        assert 0.01 < worst < 0.05
+        assert 0.005 < worst < 0.05
 
 
-@pytest.mark.parametrize("count, sums, words", [
-    (0, [], "one sum for each"), (2, [1e-9], "one sum for each"),
-    (2, [1e-9, 0.0], "positive finite"), (2, [1e-9, math.nan],
-                                          "positive finite"),
-    (2, [1e-9, "1e-9"], "positive finite"),
+THREE = [g for g in FIT_CASES if g.turns == 3]
+
+
+@pytest.mark.parametrize("geometries, sums, words", [
+    ([], [], "at least five"), (THREE[:4], [1e-9] * 4, "at least five"),
+    (FIT_CASES[:6], [1e-9] * 6, "one turn count"),
+    (THREE[:1] * 5, [1e-9] * 4 + [0.0], "positive finite"),
+    (THREE[:1] * 5, [1e-9] * 4 + [math.nan], "positive finite"),
+    (THREE[:1] * 5, [1e-9] * 4 + ["1e-9"], "positive finite"),
 ])
-def test_fit_rejects_bad_sums(count, sums, words):
+def test_fit_rejects_bad_sums(geometries, sums, words):
     with pytest.raises(ValueError, match=words):
-        spiral_model.fit_wheeler(FIT_CASES[:count], sums)
+        spiral_model.fit_monomial(geometries, sums)
 
 
 def test_fit_table_is_current():
     table = Path(__file__).resolve().parents[1] / spiral_model.FIT_TABLE
     lines = table.read_text().splitlines()
     assert lines[0].startswith("# Generated by python -m abirs.spiral_model")
-    assert lines[1].startswith(f"# K1 = {spiral_model.K1}, "
-                               f"K2 = {spiral_model.K2},")
+    for turns, (beta, a1, a2, a3, a4) in spiral_model.INDUCTANCE.items():
+        assert (f"{turns} turns beta {beta} a1 {a1} a2 {a2} a3 {a3} a4 {a4} "
+                "largest error") in lines[1]
     rows = lines[3:]
     assert len(rows) == len(spiral_model.fit_grid())
     worst = max(abs(float(row.split(",")[-1])) for row in rows)
-    assert worst <= 3.0
+    assert worst <= 2.5
 
 
 # ----------------------------------------------------------------------------
@@ -653,7 +716,7 @@ def test_coupling_fit_summary_takes_the_largest_error(monkeypatch, capsys,
 def test_chooser_keeps_the_rule():
     spiral = spiral_model.choose(800e-12)
     assert spiral_model.self_resonance(spiral) >= 44e9
-    assert spiral_model.wheeler_inductance(spiral) == pytest.approx(
+    assert spiral_model.series_inductance(spiral) == pytest.approx(
         800e-12, rel=0.02)
 
 
@@ -668,6 +731,15 @@ def test_chooser_rule_follows_the_band():
     # a lower band top admits the spiral that 40 GHz refuses
     spiral = spiral_model.choose(1.6e-9, band_top=28e9)
     assert spiral_model.self_resonance(spiral) >= 1.1 * 28e9
+
+
+def test_chooser_refuses_a_grid_outside_the_fit(monkeypatch):
+    monkeypatch.setitem(spiral_model.CHOOSER_GRID, "w", (10.5,))
+    with pytest.raises(spiral_model.FitRangeError,
+                       match=r"spiral w 10.5 s 2.1 d 102 n 2 of the "
+                             r"chooser: w 10.5 um is over the model's "
+                             r"fitted range, which ends at 10 um"):
+        spiral_model.choose(800e-12)
 
 
 @pytest.mark.parametrize("asked", [0.0, -1e-9, math.nan, "1e-9", None])
@@ -694,7 +766,7 @@ def test_rule_line_lists_a_spiral_under_the_rule():
 ], ids=["turns0", "negative_w", "nan_w", "nan_s", "inf_d"])
 @pytest.mark.parametrize("function", [
     spiral_model.elements, spiral_model.q_equation2, spiral_model.end_branch,
-    spiral_model.wheeler_inductance, spiral_model.self_resonance,
+    spiral_model.series_inductance, spiral_model.self_resonance,
     spiral_model.quality,
 ])
 def test_invalid_geometry_raises(geometry, function):
@@ -704,6 +776,6 @@ def test_invalid_geometry_raises(geometry, function):
 
 def test_choose_from_the_command_line(capsys):
     assert spiral_model.main(["--choose", "1.0e-9"]) == 0
-    assert "chosen: w 4 s 5 d 60.5 n 3" in capsys.readouterr().out
+    assert "chosen: w 4 s 5 d 61.5 n 3" in capsys.readouterr().out
     assert spiral_model.main(["--choose", "1.6e-9"]) == 1
     assert "no spiral of 1600 pH" in capsys.readouterr().err

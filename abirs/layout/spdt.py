@@ -11,7 +11,7 @@ from abirs.layout import layers, spiral_layout
 from abirs.layout import switch as switch_layout
 from abirs.layout.primitives import (box, cut_array, label, layer, pin, via,
                                      via_stack)
-from abirs.layout.rules import value
+from abirs.rules import value
 from abirs.strap_analysis import Ground
 from abirs.straps import Strap
 
@@ -244,6 +244,21 @@ def _pad(cell: db.Cell, x: float, y: float) -> None:
 # Whole block
 # ----------------------------------------------------------------------------
 
+def placed_spirals(plan: Floorplan
+                   ) -> dict[str, tuple[geometry.Spiral, db.DCplxTrans]]:
+    """Each spiral with the placement of its drawn cell, leads towards the
+    strap band. The antenna arm's spirals are turned by 180 degrees and the
+    load arm's mirrored, so the two arms wind in opposite senses."""
+    placed = {}
+    for name, (centre, side, spiral, half) in plan.spirals.items():
+        if side < 0:
+            trans = db.DCplxTrans(1, 180, False, -centre, -half)
+        else:
+            trans = db.DCplxTrans(1, 0, True, centre, -half)
+        placed[name] = (spiral, trans)
+    return placed
+
+
 def pcell_requests(switch) -> list[dict]:
     requests = []
     for name, device in switch.devices.items():
@@ -264,13 +279,9 @@ def draw(layout: db.Layout, switch, pcells: dict, plan: Floorplan
     straps = []
 
     # spirals, leads towards the band
-    for name, (centre, side, spiral, half) in plan.spirals.items():
+    for name, (spiral, trans) in placed_spirals(plan).items():
         cell = spiral_layout.draw_spiral(layout, f"spiral_{name}", spiral,
                                          instance=f"X{name}")
-        if side < 0:
-            trans = db.DCplxTrans(1, 180, False, -centre, -half)
-        else:
-            trans = db.DCplxTrans(1, 0, True, centre, -half)
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
     # switch cells on the spiral leads

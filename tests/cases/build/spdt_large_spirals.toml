@@ -2,7 +2,8 @@
 # spdt_large_spirals.toml   spirals too large for the area row
 # ----------------------------------------------------------------------------
 # The hand-picked switch with every spiral's inner diameter raised to
-# 150 um, so that the floorplan exceeds 120000 um2.
+# 120 um, the top of the model's fitted range, so that the floorplan
+# exceeds 120000 um2.
 
 [spdt_ka]
 length         = 0.13    # um, every device
@@ -37,28 +38,28 @@ finger_width = 2.5
 # Spirals, TopMetal2 octagons
 # ----------------------------------------------------------------------------
 
-[spdt_ka.l1]               # 818 pH, across M1
+[spdt_ka.l1]
 width   = 4.0
 spacing = 2.1
-inner   = 150.0
+inner   = 120.0
 turns   = 3
 
-[spdt_ka.l2]               # 516 pH, across M2 and the pad
+[spdt_ka.l2]
 width   = 4.0
 spacing = 2.1
-inner   = 150.0
+inner   = 120.0
 turns   = 2
 
-[spdt_ka.l3]               # 818 pH, across M3
+[spdt_ka.l3]
 width   = 4.0
 spacing = 2.1
-inner   = 150.0
+inner   = 120.0
 turns   = 3
 
-[spdt_ka.l4]               # 1242 pH, across M4
+[spdt_ka.l4]
 width   = 4.0
 spacing = 2.1
-inner   = 150.0
+inner   = 120.0
 turns   = 4
 
 # ----------------------------------------------------------------------------
