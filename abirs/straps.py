@@ -212,31 +212,57 @@ def _points(text: str, where: str) -> tuple[tuple[float, float], ...]:
 def read_csv(path: Path | str) -> dict[str, Row]:
     path = Path(path)
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
+        raw = path.read_bytes()
+    except OSError as error:
         raise StrapError(f"{path}: cannot read strap table: {error}") \
             from error
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw[:error.start].count(b"\n") + 1
+        raise StrapError(f"{path} line {line}: byte "
+                         f"0x{raw[error.start]:02x} is not UTF-8") from error
+
+    # Split on newline only, as an editor numbers lines, because splitlines()
+    # also breaks at form feeds and other separators. Each line keeps its
+    # newline, so a quoted field that runs onto the next line is refused.
+    lines = [line + "\n" for line in text.split("\n")]
 
     # comment lines above the header
-    lines = text.splitlines()
     first = 0
     while first < len(lines) and lines[first].startswith("#"):
         first += 1
 
-    rows = list(csv.reader(lines[first:]))
-    if not rows or tuple(field.strip() for field in rows[0]) != HEADER:
+    # rows with the line each starts on
+    reader = csv.reader(lines[first:])
+    rows, end = [], 0
+    try:
+        for row in reader:
+            rows.append((first + end + 1, row))
+            end = reader.line_num
+    except csv.Error as error:
+        raise StrapError(f"{path} line {first + reader.line_num}: "
+                         f"unreadable row: {error}") from error
+    if not rows or tuple(field.strip() for field in rows[0][1]) != HEADER:
         raise StrapError(f"{path}: missing or wrong header, expected "
                          f"{','.join(HEADER)}")
 
     table = {}
-    for number, row in enumerate(rows[1:], start=first + 2):
+    for number, row in rows[1:]:
         where = f"{path} line {number}"
         if not row:
             continue
         if len(row) != len(HEADER):
             raise StrapError(f"{where}: {len(row)} fields, expected "
                              f"{len(HEADER)}")
-        name, net, layer, *values, points = (field.strip() for field in row)
+        fields = [field.strip() for field in row]
+        for column, field in zip(HEADER, fields):
+            for char in field:
+                if (ord(char) < 0x20 or 0x7f <= ord(char) < 0xa0
+                        or char in "\u2028\u2029"):
+                    raise StrapError(f"{where}: {column} holds control "
+                                     f"character U+{ord(char):04X}")
+        name, net, layer, *values, points = fields
         if not name:
             raise StrapError(f"{where}: empty strap name")
         if name in table:
