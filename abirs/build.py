@@ -73,14 +73,17 @@ def switch_cell_layout(cell: switch_layout.SwitchCell, path: Path,
 
 
 def spdt_layout_file(switch, plan: spdt_layout.Floorplan, path: Path,
-                     scratch: Path) -> list[straps.Strap]:
-    """Whole switch, flattened; returns its RF straps."""
-    pcell_gds = kit_pcells.draw(spdt_layout.pcell_requests(switch),
-                                scratch / "spdt_pcells.gds")
+                     scratch: Path, generator=spdt_layout,
+                     pcell_gds: Path | None = None) -> list[straps.Strap]:
+    """Whole switch, flattened; returns its RF straps. The tests hand in a
+    copy of the generator and the kit PCells that an earlier draw made."""
+    if pcell_gds is None:
+        pcell_gds = kit_pcells.draw(generator.pcell_requests(switch),
+                                    scratch / "spdt_pcells.gds")
     layout = db.Layout()
     layout.dbu = 0.001
     pcells = kit_pcells.load(layout, pcell_gds)
-    top, routed = spdt_layout.draw(layout, switch, pcells, plan)
+    top, routed = generator.draw(layout, switch, pcells, plan)
     top.flatten(-1, True)
     layout.cleanup()
     layout.write(str(path))

@@ -36,10 +36,11 @@ class Bar(NamedTuple):
         return math.dist(self.start, self.end)
 
 
-def _line_nodes() -> tuple[np.ndarray, np.ndarray]:
-    nodes, weights = np.polynomial.legendre.leggauss(LINE_ORDER)
+def panels(edges, order: int) -> tuple[np.ndarray, np.ndarray]:
+    """Gauss-Legendre nodes and weights of each panel between the edges."""
+    nodes, weights = np.polynomial.legendre.leggauss(order)
     points, scales = [], []
-    for low, high in zip(PANEL_EDGES, PANEL_EDGES[1:]):
+    for low, high in zip(edges, edges[1:]):
         points.append(low + (nodes + 1) * (high - low) / 2)
         scales.append(weights * (high - low) / 2)
     return np.concatenate(points), np.concatenate(scales)
@@ -51,7 +52,7 @@ def _section_nodes(order: int) -> tuple[np.ndarray, np.ndarray]:
     return nodes / 2, weights / 2
 
 
-LINE = _line_nodes()
+LINE = panels(PANEL_EDGES, LINE_ORDER)
 ACROSS = _section_nodes(WIDTH_ORDER)
 DEPTH = _section_nodes(THICKNESS_ORDER)
 
@@ -107,12 +108,7 @@ def _face_nodes(size: float, height: float) -> tuple[np.ndarray, np.ndarray]:
     while 0 < edges[-1] < size / 2:
         edges.append(edges[-1] * 2)
     edges.append(size)
-    nodes, weights = np.polynomial.legendre.leggauss(FACE_ORDER)
-    points, scales = [], []
-    for low, high in zip(edges, edges[1:]):
-        points.append(low + (nodes + 1) * (high - low) / 2)
-        scales.append(weights * (high - low) / 2)
-    return np.concatenate(points), np.concatenate(scales)
+    return panels(edges, FACE_ORDER)
 
 
 def _pyramid(height: float, first: float, second: float) -> float:

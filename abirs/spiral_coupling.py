@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
-from abirs import inductance, spiral_model
+from abirs import inductance, spiral_model, straps
 from abirs.inductance import Bar
 from abirs.spiral_geometry import Spiral, marked_centerline
 
@@ -100,38 +100,11 @@ def write_csv(path: Path, found: list[Pair], source: str) -> None:
 def read_csv(path: Path) -> list[Pair]:
     """Pairs of a written table; a block with fewer than two spirals has a
     header and no rows."""
-    path = Path(path)
-    try:
-        raw = path.read_bytes()
-    except OSError as error:
-        raise CouplingError(f"{path}: cannot read spiral coupling table: "
-                            f"{error}") from error
-    try:
-        text = raw.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = raw[:error.start].count(b"\n") + 1
-        raise CouplingError(f"{path} line {line}: byte "
-                            f"0x{raw[error.start]:02x} is not UTF-8") \
-            from error
-
-    lines = text.splitlines()
-    first = 0
-    while first < len(lines) and lines[first].startswith("#"):
-        first += 1
-    rows = list(csv.reader(lines[first:]))
-    if not rows or tuple(field.strip() for field in rows[0]) != HEADER:
-        raise CouplingError(f"{path}: missing or wrong header, expected "
-                            f"{','.join(HEADER)}")
-
     found, seen = [], set()
-    for number, row in enumerate(rows[1:], start=first + 2):
-        where = f"{path} line {number}"
-        if not row:
-            continue
-        if len(row) != len(HEADER):
-            raise CouplingError(f"{where}: {len(row)} fields, expected "
-                                f"{len(HEADER)}")
-        name_a, name_b, *values = (field.strip() for field in row)
+    for where, fields in straps.table_rows(path, HEADER,
+                                           "spiral coupling table",
+                                           CouplingError):
+        name_a, name_b, *values = fields
         if not name_a.isidentifier() or not name_b.isidentifier() \
                 or name_a == name_b:
             raise CouplingError(f"{where}: spirals {name_a!r} and "

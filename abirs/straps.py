@@ -209,19 +209,23 @@ def _points(text: str, where: str) -> tuple[tuple[float, float], ...]:
                             for pair in text.split(";")), where))
 
 
-def read_csv(path: Path | str) -> dict[str, Row]:
+def table_rows(path: Path | str, header: tuple[str, ...], what: str,
+               error: type[ValueError] = StrapError
+               ) -> list[tuple[str, list[str]]]:
+    """Rows of a CSV table under its comment lines and header, each with
+    the place of the line it starts on and its stripped fields. Every
+    fault names the file and line."""
     path = Path(path)
     try:
         raw = path.read_bytes()
-    except OSError as error:
-        raise StrapError(f"{path}: cannot read strap table: {error}") \
-            from error
+    except OSError as failure:
+        raise error(f"{path}: cannot read {what}: {failure}") from failure
     try:
         text = raw.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = raw[:error.start].count(b"\n") + 1
-        raise StrapError(f"{path} line {line}: byte "
-                         f"0x{raw[error.start]:02x} is not UTF-8") from error
+    except UnicodeDecodeError as failure:
+        line = raw[:failure.start].count(b"\n") + 1
+        raise error(f"{path} line {line}: byte "
+                    f"0x{raw[failure.start]:02x} is not UTF-8") from failure
 
     # Split on newline only, as an editor numbers lines, because splitlines()
     # also breaks at form feeds and other separators. Each line keeps its
@@ -240,28 +244,35 @@ def read_csv(path: Path | str) -> dict[str, Row]:
         for row in reader:
             rows.append((first + end + 1, row))
             end = reader.line_num
-    except csv.Error as error:
-        raise StrapError(f"{path} line {first + reader.line_num}: "
-                         f"unreadable row: {error}") from error
-    if not rows or tuple(field.strip() for field in rows[0][1]) != HEADER:
-        raise StrapError(f"{path}: missing or wrong header, expected "
-                         f"{','.join(HEADER)}")
+    except csv.Error as failure:
+        raise error(f"{path} line {first + reader.line_num}: "
+                    f"unreadable row: {failure}") from failure
+    if not rows or tuple(field.strip() for field in rows[0][1]) != header:
+        raise error(f"{path}: missing or wrong header, expected "
+                    f"{','.join(header)}")
 
-    table = {}
+    found = []
     for number, row in rows[1:]:
         where = f"{path} line {number}"
         if not row:
             continue
-        if len(row) != len(HEADER):
-            raise StrapError(f"{where}: {len(row)} fields, expected "
-                             f"{len(HEADER)}")
+        if len(row) != len(header):
+            raise error(f"{where}: {len(row)} fields, expected "
+                        f"{len(header)}")
         fields = [field.strip() for field in row]
-        for column, field in zip(HEADER, fields):
+        for column, field in zip(header, fields):
             for char in field:
                 if (ord(char) < 0x20 or 0x7f <= ord(char) < 0xa0
                         or char in "\u2028\u2029"):
-                    raise StrapError(f"{where}: {column} holds control "
-                                     f"character U+{ord(char):04X}")
+                    raise error(f"{where}: {column} holds control "
+                                f"character U+{ord(char):04X}")
+        found.append((where, fields))
+    return found
+
+
+def read_csv(path: Path | str) -> dict[str, Row]:
+    table = {}
+    for where, fields in table_rows(path, HEADER, "strap table"):
         name, net, layer, *values, points = fields
         if not name:
             raise StrapError(f"{where}: empty strap name")

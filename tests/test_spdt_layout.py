@@ -16,7 +16,7 @@ from abirs import build, design, limits, netlist, straps
 from abirs import rules
 from abirs.checks import spiral_check
 from abirs.layout import spdt
-from abirs.layout import kit_pcells, layers
+from abirs.layout import layers
 
 DESIGN = Path(__file__).parents[1] / "designs" / "spdt_ka.toml"
 MUTANTS = Path(__file__).parent / "cases" / "mutants"
@@ -393,13 +393,8 @@ def _generator(patch: Path, folder: Path):
 def _draw(generator, switch, pcell_file: Path, gds: Path):
     """Flat layout of the block as the build writes it; returns the plan."""
     plan = generator.floorplan(switch, limits.area_limit())
-    layout = db.Layout()
-    layout.dbu = 0.001
-    pcells = kit_pcells.load(layout, pcell_file)
-    top, _ = generator.draw(layout, switch, pcells, plan)
-    top.flatten(-1, True)
-    layout.cleanup()
-    layout.write(str(gds))
+    build.spdt_layout_file(switch, plan, gds, gds.parent, generator,
+                           pcell_file)
     return plan
 
 
