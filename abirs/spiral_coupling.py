@@ -62,7 +62,8 @@ def pairs(placed: dict[str, tuple[Spiral, list[Bar]]]) -> list[Pair]:
         value = mutual(bars_a, bars_b)
         own = math.sqrt(spiral_model.series_inductance(spiral_a)
                         * spiral_model.series_inductance(spiral_b))
-        result.append(Pair(name_a, name_b, value, value / own))
+        result.append(Pair(name_a, name_b, float(value),
+                           float(value / own)))
     return result
 
 
@@ -93,7 +94,8 @@ def write_csv(path: Path, found: list[Pair], source: str) -> None:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(HEADER)
         writer.writerows((pair.first, pair.second,
-                          repr(pair.mutual / PICO), repr(pair.k))
+                          repr(float(pair.mutual / PICO)),
+                          repr(float(pair.k)))
                          for pair in found)
 
 
