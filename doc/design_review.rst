@@ -18,8 +18,12 @@ issue (the feed spiral LF, ground pins at rfin and a slotted ground
 plane), the sizing issue (the sizing by the paper's steps), the robust
 search issue and the crossing study. A figure of the project's own runs
 names the run that made it. The .ci/run of f5c9233 is a run of ``.ci/run``
-on a clean clone of f5c9233 on 2026-12-23 (four cores), whose build also
-made the datasheet of spdt_ka. A figure in the failing case column without
+on a clean clone of f5c9233 on 2026-12-23 (four cores), whose build made
+the datasheet of spdt_ka until the spiral model was refitted over the
+sizing's range. The run of 1770d45 is ``make build``, ``signoff run
+signoff/spdt_ka.toml`` and ``make check-straps`` on a clean clone of
+1770d45 on 2026-12-23 (four cores), whose build makes the datasheet now. A
+figure in the failing case column without
 a run is the reviewer's own, from the review's decks.
 
 1 Findings of the plan review
@@ -431,8 +435,12 @@ points in CI.
      - medium
      - The fit covers the sizing's search range and the build refuses a
        spiral outside it.
-     - the spiral model's tests
-     - open (spiral model issue)
+     - the spiral model's tests, ``tests/test_build.py``
+     - closed. Ls is a monomial for each turn count, fitted over w 2.1 to
+       10 um, s 2.1 to 5 um, d 15 to 120 um and 1 to 5 turns with a
+       largest error of 2.02 % (the method document, section 1.1).
+       ``abirs build`` and the spiral chooser refuse a spiral outside
+       that range, naming the spiral and the bound.
    * - H5
      - Five of ten mutants survived pytest: a zero strap size, the
        temperature path of the Python model, and three generator mutants
@@ -441,8 +449,15 @@ points in CI.
      - medium
      - Cases just past each bound, Rs at -40 and 125 C through the Python
        path, and a check named for each layout mutant.
-     - tests of the spiral model issue
-     - open (spiral model issue)
+     - ``tests/test_straps.py``, ``tests/test_spiral_temperature.py``,
+       ``tests/test_spdt_layout.py``
+     - closed. A width, length or inductance of exactly 0 is refused by a
+       test each, and Rs from the Python path is held to ngspice at -40
+       and 125 C. Run through ``signoff run signoff/spdt_ka.toml --only
+       drc,lvs``, the cell off its leads fails drc (TM1.b, four notches)
+       and the overlapping cuts fail drc (TV2.b, 16 pairs), while the
+       column margin passes drc and lvs. Geometric tests of the drawn
+       block catch all three, each shown on its patch.
    * - H6
      - The straps reader raises a bare decoding error on non-UTF-8 bytes
        and accepts a NUL byte in a name. A 9 um strap piece lies outside
@@ -450,17 +465,24 @@ points in CI.
      - low
      - Clear errors naming file and line, and the exact self term of a
        short rectangular bar.
-     - ``tests/test_straps.py``
-     - open (spiral model issue)
+     - ``tests/test_straps.py``, ``tests/test_inductance.py``
+     - closed. The reader names the file and line of a byte that is not
+       UTF-8 and of a control character in any field. Every bar takes the
+       exact self term of a rectangular bar, which the 9 um piece of
+       vss_m4 raises by 2.7 % over Grover's form.
    * - H7
      - Neighbouring spirals couple by 1.2 to 1.6 %, which no netlist
        carries.
      - low
      - Mutual inductance between spirals from the drawn centre lines,
        carried by the strap analysis.
-     - ``make check-straps``
-     - open (spiral model issue). The strap analysis has no coupling
-       between spirals yet.
+     - ``make check-straps``, ``tests/test_spiral_coupling.py``
+     - closed. The build sums the mutual inductance of every pair over
+       the placed centre lines (k -0.016 to 0.012, negative within an
+       arm), and the strap analysis carries it as K elements between the
+       section inductors. Under the reference own it lowers isolation by
+       0.08 to 0.11 dB and raises loss at 30 GHz by 0.004 dB (ff -40 C,
+       tt 27 C and ss 125 C, in the run of 1770d45).
    * - H8
      - A solid ground plane fails the kit's slit rules (Slt.c.TM1 and
        Slt.c.TM2 beyond 30 um).

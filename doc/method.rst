@@ -33,10 +33,10 @@ The sources of the element formulas are listed in the following table.
 ============== ===============================================================
 Element        Source
 ============== ===============================================================
-Ls             modified Wheeler expression, Mohan, Hershenson, Boyd and Lee,
+Ls             data-fitted monomial, Mohan, Hershenson, Boyd and Lee,
                "Simple accurate expressions for planar spiral inductances",
-               with K1 and K2 refit to partial-inductance sums of the drawn
-               spirals (section 1.1)
+               fitted for each turn count to partial-inductance sums of the
+               drawn spirals (section 1.1)
 k              coupling of the two sections, fitted to partial-inductance
                sums of the drawn halves (section 1.1)
 Rs(f)          skin current on the whole perimeter of each track with a skin
@@ -56,49 +56,94 @@ Q              Im(Z)/Re(Z) of the two-section model; equation 2 of the
 1.1 Series inductance
 ---------------------
 
-Ls is the modified Wheeler expression with d_in = d:
+Ls is the data-fitted monomial expression of Mohan, Hershenson, Boyd and
+Lee, with one set of coefficients for each turn count n and the sizes in um:
+
+.. math::
+
+   L_s = \beta_n \, d_{out}^{a_1} \, w^{a_2} \, d_{avg}^{a_3} \, s^{a_4},
+   \qquad d_{avg} = \frac{d_{out} + d}{2}
+
+The coefficients are fitted to a partial-inductance sum over the drawn
+segments of the spirals that the generator draws, which ``abirs.inductance``
+evaluates over the drawn centre line with the track's width and thickness:
+the exact self inductance of a rectangular bar with uniform current, and
+Neumann mutual terms averaged over filaments of the cross-section. The leads
+are cut at the edge of the IND marker, where the deck places the model's
+terminals. The exact self term agrees with Grover's form for a long bar
+within 0.04 % at lengths of 100 um and more, and on a piece shorter than its
+width plus thickness it is larger by 2.7 % (9 um of a 14 um strap) up to a
+factor of 2 (1 um of a 4 um track). ``tests/test_inductance.py`` holds it
+within 1e-6 of an adaptive cubature of its defining volume integral.
+
+The fit is the minimax of the relative error for each turn count over the
+807 drawable geometries of the grid below, each (w, s, n) also at its least
+drawable d rounded up to a whole um. The range is the one that the sizing
+and the spiral chooser search, and ``abirs build`` and the chooser refuse a
+spiral outside it with a message that names the spiral and the bound. Every
+drawable spiral has d above 15.2 um, so the lower bound of d is kept by the
+geometry check, which refuses the spiral as not drawable.
+
+======== ==================== ===================================
+Quantity Range                Grid
+======== ==================== ===================================
+w        2.1 to 10 um         2.1, 3, 4, 5, 6, 8, 10 um
+s        2.1 to 5 um          2.1, 3, 4, 5 um
+d        15 to 120 um         15 to 120 um in 15 um steps, and the
+                              least drawable d
+n        1 to 5 turns         1, 2, 3, 4, 5
+======== ==================== ===================================
+
+The coefficients and the largest error of each turn count over the grid are
+given in the following table. The fit and every point of it are written by
+``python -m abirs.spiral_model --fit-inductance doc/spiral_inductance_fit.csv``,
+which took 151 s on four cores and gives the same coefficients on every run.
+
+===== ========= ======== ======== ======= ======== ============= ==========
+n     beta (pH) a1       a2       a3      a4       Largest error Geometries
+===== ========= ======== ======== ======= ======== ============= ==========
+1     1.12263   -0.60275 -0.12496 1.80218 0.00030  2.02 %        199
+2     4.31921   -1.60367 -0.07891 2.78496 -0.03010 1.18 %        152
+3     9.88668   -1.59788 -0.06768 2.76098 -0.03428 1.28 %        152
+4     18.78483  -1.60423 -0.05676 2.74378 -0.03388 1.26 %        152
+5     30.84326  -1.61189 -0.04685 2.73367 -0.02950 1.23 %        152
+===== ========= ======== ======== ======= ======== ============= ==========
+
+Between the grid points the error stays as small: on 24 drawable
+geometries drawn evenly over the range with the seed 20261223, the largest
+is 1.18 % (``test_inductance_between_grid_points`` in
+``tests/test_spiral_model.py``, which also holds the first spiral_test, the
+corners of the range and the four spirals of spdt_ka within 3 %). For the
+first spiral_test (w 5 um, s 2.1 um, d 60 um, 3 turns) the model gives
+987 pH against a sum of 993 pH (-0.6 %). Over the same range Rs stays
+within 2.94 % of the current solve on groups of tracks and within 5.53 % on
+single tracks (section 1.2), and the ladder that carries it over frequency
+adds up to 1.9 % between its anchors.
+
+The model took the modified Wheeler expression before, with d_in = d,
 
 .. math::
 
    L_s = \frac{K_1 \mu_0 n^2 d_{avg}}{1 + K_2 \rho}, \qquad
-   d_{avg} = \frac{d_{out} + d}{2}, \qquad
    \rho = \frac{d_{out} - d}{d_{out} + d}
 
 The published octagon coefficients (K1 = 2.25, K2 = 3.55) read 9 to 11 %
-above a partial-inductance sum over the drawn segments of the spirals that
-the generator draws. For the first spiral_test (w 5 um, s 2.1 um, d 60 um, 3
-turns) they give 1083 pH against a sum of 992 pH. The coefficients are
-therefore refit to that sum, which ``abirs.inductance`` evaluates over the
-drawn centre line with the track's width and thickness (Grover's self terms
-and Neumann mutual terms). The leads are cut at the edge of the IND marker,
-where the deck places the model's terminals.
-
-The fit is the minimax of the relative error over the 276 drawable
-geometries of the grid below, each (w, s, n) also at its least drawable d.
-It gives K1 = 1.9325 and K2 = 2.9862, with a largest error of 2.91 %. The
-fit and every point of it are written by
-``python -m abirs.spiral_model --fit-inductance doc/spiral_inductance_fit.csv``.
-``abirs.spiral_model.in_fit_range`` tells whether a geometry lies in it.
-The spirals of the first switch (w 4 um, d 42.5 to 64.5 um) lie outside it,
-and the comparison with the ladder of section 1.7 puts their Ls within
-1.1 to 2.6 % of the drawn sum.
-
-======== =================================== ===========================
-Quantity Range                               Grid
-======== =================================== ===========================
-w        5 to 10 um                          5, 6, 7, 8, 10 um
-s        2.1 to 4 um                         2.1, 2.5, 3, 4 um
-d        least drawable (51 um at w 5 um)    45 to 120 um in 15 um steps
-         to 120 um
-n        2 to 4 turns                        2, 3, 4
-======== =================================== ===========================
+above the sum; for the first spiral_test they give 1083 pH. Refit to the
+sum over w 5 to 10 um, d 51 to 120 um and 2 to 4 turns (K1 = 1.9325,
+K2 = 2.9862) it held within 2.91 % there, but it has no term in w, and a
+minimax of K1 and K2 on the sums of the grid above, run once for this
+comparison with the fit's own code, missed by up to 8.7 % over the whole
+range (7.7 % at one turn with a K1 and K2 for each turn count). The spirals
+of spdt_ka read 1.6 to 3.0 % lower in Ls with the monomial than with the
+refit Wheeler form, and their inner diameters were raised by 0.5 to 1.5 um
+so that each keeps the Ls it was picked for.
 
 The winding is split at its middle, the innermost join, into two sections
 of equal inductance. The first section holds the inward half of every turn
 and the second the outward half, so the two are interleaved and strongly
 coupled. Each section's inductor is (Ls - L_ladder) / (2 (1 + k)), with the
 ladder's own inductance L_ladder of section 1.2, and the two are coupled by
-k. k is fitted, for each turn count from 1 to 6, to the partial-inductance
+k. k is fitted, for each turn count from 1 to 5, to the partial-inductance
 sums of the two drawn halves (the leads included) as
 
 .. math::
@@ -107,7 +152,7 @@ sums of the two drawn halves (the leads included) as
 
 by least squares over w of 2.1 to 10 um, s of 2.1 to 5 um and d of 15 to
 120 um. The largest error in k is 0.082 for one turn, where k is small and
-negative (about -0.1), and 0.018 to 0.031 for 2 to 6 turns. The fit and its
+negative (about -0.1), and 0.018 to 0.031 for 2 to 5 turns. The fit and its
 grid are written by
 ``python -m abirs.spiral_model --fit-coupling doc/spiral_coupling_fit.csv``.
 
@@ -141,28 +186,32 @@ per unit length, with the skin factor
 
 and M = 0 for one track. The underpasses and leads take one TopMetal1 track
 (n = 1, t = 2 um). The coefficients, given in the following table, are a
-fit of the worst relative error to a two-dimensional current solve of one
-side of the winding, in which the n tracks are cut into filaments graded
-towards their surfaces and carry the same current. The fit covers w of 2.1
-to 10 um, s of 2.1 to 5 um, 1 to 5 turns, 20 to 45 GHz and -40, 27 and
-125 C. Its largest error is 3.3 % on the groups of tracks and within 2 % on
-single tracks, except 5.5 % on TopMetal1 at 125 C and 20 GHz, where the skin
-depth nears half the thickness. The solve and the fit are in
-``tests/crosssection.py`` (``python tests/crosssection.py skin`` prints the
-fit). The first form, a crowding factor fitted at 33 GHz only, read up to
-16 % low on narrow tracks and single turns.
+fit to a two-dimensional current solve of one side of the winding, in which
+the n tracks are cut into filaments graded towards their surfaces and carry
+the same current: c0, c1 and c2 by least squares on the single tracks, and
+the five of M by the minimax of the relative error on the groups. The fit
+covers w of 2.1 to 10 um, s of 2.1 to 5 um, 1 to 5 turns, 20 to 45 GHz and
+-40, 27 and 125 C, which holds the sizing's range of w, s and turns; d does
+not enter it. Its largest error is 2.94 % on the groups of tracks and
+within 2 % on single tracks, except 5.53 % on TopMetal1 at w 2.1 um, 125 C
+and 20 GHz, where the skin depth nears half the thickness. The solve and
+the fit are in ``tests/crosssection.py``; ``python tests/crosssection.py
+skin`` prints the fit and its largest errors (8 min on two cores). The first
+form, a crowding factor fitted at 33 GHz only, read up to 16 % low on
+narrow tracks and single turns.
 
-That command, run on a fresh clone of a6d4e43 on 2026-12-23, does not give
-the table's coefficients back exactly. It printed e0 1.0121, e1 -0.207, g1
-0.1393 and k_delta 1.9469 (the other five equal), with a largest error of
-2.9 % on the groups and 5.5 % on single tracks. The cause of the
-difference was not traced. The model keeps the table's values until Rs is
-refitted over the sizing's range (the spiral model issue).
+The minimax of M was first found by a Nelder-Mead search, which stopped
+short of the optimum at a point that moved with the last bits of the solve,
+so that a run with another BLAS thread count printed e0 1.0121 against
+1.0155. It is now a bounded minimax (SLSQP on the least bound of the
+errors), which gives the same coefficients from every start and on every
+run, and the model carries them. The two sets differ by under 0.003 % in
+their largest errors and by 0.01 % in the Rs of the spirals of spdt_ka.
 
 ====== ======= ====== ======= ====== ======= ====== ====== ========
 c0     c1      c2     a       e0     e1      g0     g1     k_delta
 ====== ======= ====== ======= ====== ======= ====== ====== ========
-1.1826 1.0944  0.1256 0.1648  1.0155 -0.2093 0.6712 0.1398 1.9502
+1.1826 1.0944  0.1256 0.1647  1.0124 -0.2067 0.6716 0.1393 1.9482
 ====== ======= ====== ======= ====== ======= ====== ====== ========
 
 Rs over frequency is carried by a fixed R-L ladder (``abirs.skin_ladder``)
@@ -194,7 +243,7 @@ corner.
 The ladder's own inductance L1 + L2 stands for the internal inductance of
 the tracks, which falls as the current moves to the surface. It is taken
 out of the sections' inductors, so that L at low frequency stays Ls. For
-w 4 um, s 2.1 um, d 42.5 um and 4 turns it is 72 pH of 1242 pH, and from DC to
+w 4 um, s 2.1 um, d 42.5 um and 4 turns it is 72 pH of 1222 pH, and from DC to
 33 GHz it falls by 48 pH against the current solve's 52 pH.
 
 1.3 Capacitance per length
@@ -414,26 +463,27 @@ none below 60 GHz.
 
 The model and the ladder are given in the following table, written by
 ``python -m abirs.winding_ladder --table doc/method/spiral_ladder.rst``
-in the spiral capacitance landing on 2026-12-23, on the model of this
-document. L is Im(Zin)/omega with LB grounded, so
-it rises towards the self-resonance and is negative above it.
+on 2026-12-23 (96 s on two cores), on the model of this document. L is
+Im(Zin)/omega with LB grounded, so it rises towards the self-resonance and
+is negative above it.
 
 .. include:: method/spiral_ladder.rst
 
 The model takes the substrate as the ladder's second case does. Against
-that case its self-resonance with LB grounded lies between 1.3 % below
-(single turn) and 2.7 % above (L4), the one across the leads between 6.9 %
-below and 4.5 % above, and its L at 1 GHz within 2.6 %. For the single turn
+that case its self-resonance with LB grounded lies between 2.1 % below
+(single turn) and 4.0 % above (L4), the one across the leads between 7.6 %
+below and 5.4 % above, and its L at 1 GHz within 1.0 %. For the single turn
 the two cases bracket the model; for the spirals of three and four turns
 the model lies above both. ``tests/test_spiral_against_ladder.py`` holds
 the model within 10 % of the range of the two cases in both
 self-resonances and within 5 % in L at 1 GHz, at a single turn, spiral_test
-and the four-turn L4, and keeps the bracket as a listed miss where it
-fails. The ladder's two cases span the same
-self-resonances as the held-out ladder of the second review, which matched
-a field solution within 3 %: 27.5 to 32.8 GHz for L4 against 27 to 34 GHz,
-31.5 to 38.9 GHz for the first spiral_test against 31 to 40 GHz, and 39.6 to
-48.3 GHz for L1 against 39 to 50 GHz.
+and a four-turn spiral, and keeps the bracket as a listed miss where it
+fails. The held-out ladder of the second review matched a field solution
+within 3 % on the spirals of the first switch (d 42.5 and 49 um), with
+self-resonances of 27 to 34 GHz for L4, 31 to 40 GHz for the first
+spiral_test and 39 to 50 GHz for L1. The ladder's two cases here give 27.2
+to 32.4, 31.5 to 38.8 and 38.4 to 46.8 GHz, on L1 and L4 of 1.5 and 0.5 um
+more inner diameter.
 
 1.8 Self-resonance rule
 -----------------------
@@ -442,28 +492,33 @@ Every spiral chooser keeps the self-resonance with LB grounded at least
 1.1 times the top of the band, 44 GHz for 26.5 to 40 GHz, so that a spiral
 whose capacitance is 20 % above the model's still resonates above the band.
 ``abirs.spiral_model.choose`` picks, for an asked Ls, the spiral of the
-highest two-port Q at 33 GHz among w of 2.1 to 10 um, s of 2.1 to 5 um and 1
-to 5 turns, with d from the Wheeler expression rounded up to 0.5 um, and
-stops with a message that names the asked Ls and the rule where none meets
-it. At this band no spiral above about 1.2 nH meets the rule. ``abirs
+highest two-port Q at 33 GHz on the grid of section 1.1 (w of 2.1 to 10 um,
+s of 2.1 to 5 um and 1 to 5 turns), with d from the monomial rounded up to
+0.5 um and kept within 15 to 120 um, and stops with a message that names the
+asked Ls and the rule where none meets it. It refuses a candidate outside
+the fitted range with the same message as the build. At this band no spiral
+above about 1.2 nH meets the rule, and no spiral of five turns does. ``abirs
 build`` prints every spiral's self-resonance and lists each one under the
 rule.
 
-spiral_test is the spiral that the chooser picks for 1.0 nH, the Ls of the
-first spiral_test: w 4 um, s 5 um, d 60.5 um and 3 turns, with its
-self-resonance at 48.3 GHz. The spirals of spdt_ka were picked by hand on
-the first model and stay until the sizing replaces them. Their figures from
-the first model and from this one are given in the following table, from
-``abirs.spiral_model`` at 27 C.
+spiral_test is the spiral that the chooser picked for 1.0 nH, the Ls of the
+first spiral_test, with Ls from the modified Wheeler form: w 4 um, s 5 um,
+d 60.5 um and 3 turns. The monomial of section 1.1 gives it 989 pH and a
+self-resonance at 48.6 GHz, and the chooser now picks d 61.5 um for 1.0 nH.
+The spirals of spdt_ka were picked by hand on the first model and stay until
+the sizing replaces them. Their figures from the first model and from this
+one are given in the following table, from ``abirs.spiral_model`` at 27 C.
+The inner diameters of this model's column are those of section 1.1, raised
+so that each spiral keeps its Ls.
 
-======= ====================== ================= ================= ================ ================
-Spiral  w/s/d um, turns        SRF first (GHz)   SRF now (GHz)     L 33 GHz first   L 33 GHz now
-                                                                   (pH)             (pH)
-======= ====================== ================= ================= ================ ================
-L1, L3  4/2.1/49, 3            64.0              48.7              1112             1446
-L2      4/2.1/64.5, 2          99.6              72.3              579              624
-L4      4/2.1/42.5, 4          43.4              33.7              2917             10616
-======= ====================== ================= ================= ================ ================
+======= ======================== ================= ================= ================ ================
+Spiral  w/s/d um, turns          SRF first (GHz)   SRF now (GHz)     L 33 GHz first   L 33 GHz now
+                                                                     (pH)             (pH)
+======= ======================== ================= ================= ================ ================
+L1, L3  4/2.1/49, 3; now d 50.5  64.0              48.1              1112             1480
+L2      4/2.1/64.5, 2; now d 66  99.6              71.6              579              629
+L4      4/2.1/42.5, 4; now d 43  43.4              33.7              2917             10217
+======= ======================== ================= ================= ================ ================
 
 L4 resonates inside the band and breaks the rule, and it is listed by the
 build until the sizing replaces it.
@@ -515,7 +570,7 @@ subcircuit ``inductor2 LA LB SUB`` with the parameters w, s, d, nr_r,
 postsim and sections, and the same body again as ``inductor``, the name the
 kit's LVS deck extracts. Every element value is a parameter expression of
 w, s, d and nr_r, evaluated with the same formulas as Python. The model
-holds for nr_r from 1 to 6, and any other nr_r stops ngspice, as does a
+holds for nr_r from 1 to 5, and any other nr_r stops ngspice, as does a
 ladder branch that is not positive.
 
 sections = 2 (the default) is the model of this section. sections = 1 puts
@@ -543,11 +598,11 @@ two-port with LB grounded (f_SR) and across the leads (f_SR,x).
 w, s, d (um), n     Ls     k     Rs     C_sec  C_across Cox_end Cox_mid Q    f_SR  f_SR,x
                     (pH)         (Ohm)  (fF)   (fF)     (fF)    (fF)         (GHz) (GHz)
 =================== ====== ===== ====== ====== ======== ======= ======= ==== ===== ======
-4, 5, 60.5, 3       1004   0.467 7.73   1.03   5.01     11.12   19.46   10.1 48.3  59.3
-5, 2.1, 60, 3       1004   0.532 7.37   2.15   10.40    10.55   17.76   6.0  39.5  44.4
-4, 2.1, 50, 2       389    0.493 4.26   1.76   3.72     6.32    10.25   14.9 92.0  108.9
-8, 3, 90, 2         696    0.502 3.75   2.48   5.05     14.13   24.52   15.6 53.2  66.0
-4, 2.1, 42.5, 4     1242   0.665 9.75   1.50   13.09    9.77    16.20   0.8  33.7  37.0
+4, 5, 60.5, 3       989    0.466 7.73   1.03   5.01     11.12   19.46   10.1 48.6  59.7
+5, 2.1, 60, 3       987    0.531 7.37   2.15   10.40    10.55   17.76   6.2  39.8  44.8
+4, 2.1, 50, 2       373    0.491 4.26   1.76   3.72     6.32    10.25   14.4 94.1  111.4
+8, 3, 90, 2         699    0.500 3.75   2.48   5.05     14.13   24.52   15.6 53.1  65.8
+4, 2.1, 43, 4       1237   0.665 9.81   1.52   13.20    9.83    16.31   0.7  33.7  36.9
 =================== ====== ===== ====== ====== ======== ======= ======= ==== ===== ======
 
 The first model put 5.8 fF across the leads and 4.0 fF from each lead to
@@ -585,9 +640,10 @@ TopVia2 cuts.
 
 The tank of the 56 um switch cell (Coff = 23.58 fF from cell_ac at tt and
 27 C) needs Ls = 0.986 nH for 33 GHz. A three-turn spiral of w 5 um and
-s 2.1 um sized with the published coefficients has d = 55.1 um, and its
-drawn partial sum of 904 pH resonates the cell at 34.47 GHz. Sized with the
-refit coefficients it has d = 59.0 um and resonates at 33.22 GHz. These
+s 2.1 um sized with the published Wheeler coefficients has d = 55.1 um, and
+its drawn partial sum of 905 pH resonates the cell at 34.44 GHz. Sized with
+the monomial of section 1.1 it has d = 59.9 um and resonates at 32.92 GHz.
+These
 figures are printed by ``test_tank_of_the_56_um_cell`` in
 ``tests/test_spiral_model.py``, and they leave out the spiral's own Cs and
 Cp, which the sizing adds.
@@ -857,7 +913,8 @@ carrier over the next 8. At the 15 dBm point of the long sweep below (tt,
 
 Each short window was held once against a long run, at tt and 27 C and at
 ff and 125 C, with ``abirs bench`` on the extraction of f5c9233 (the build
-of the .ci/run of f5c9233, whose figures the datasheet of spdt_ka gives).
+of the .ci/run of f5c9233, whose figures the datasheet of spdt_ka gave
+before the spiral model was refitted over the sizing's range).
 The long P1dB sweep ran with ``--param periods=300 --param steps=64`` and
 the long switching run with ``--param t_up=1n --param t_down=5n --param
 t_stop=9n --param t_step=0.5p``. The results are listed in the following
@@ -926,8 +983,9 @@ then R (1 + j omega tau), for a chain and a mesh alike, and the inductance
 follows the drawn length wherever kpex's resistance follows the sheet
 resistance. A return shared by two paths is one network, so each path sees
 the part of it that it crosses, and the return is counted once. On the
-ground bus of the load arm, the return of M4 crosses 80 % of the bus's
-drawn resistance (118 pH) and the return of the load 52 % (77 pH).
+ground bus of the load arm as first drawn (147 pH), the return of M4
+crossed 80 % of the bus's drawn resistance (118 pH) and the return of the
+load 52 % (77 pH).
 
 The analysis also solves each strap's network for the resistance between
 its two nodes that lie farthest apart along the centre line, and gives the
@@ -945,7 +1003,27 @@ extracted net lead_xl3_lb|lead_xl4_la is the schematic's ld.
 
 The analysis leaves out the mutual inductance between straps (6 pH between
 the collinear rfin_m1 and ant_m1, and the coupling of each signal strap to
-its return) and between spirals, which the spiral model issue adds.
+its return).
+
+The coupling between spirals is carried. The build sums the mutual
+inductance M of every pair of spirals over their drawn centre lines as
+placed, each from LA to LB, with the routine that sums the straps, and
+writes it to ``build/straps/spdt_ka_spirals.csv``. The sign follows the
+drawn winding senses, so neighbours that wind the same way couple
+negatively. Each spiral's model holds two section inductors, both from LA
+towards LB and each linking about half of a neighbour's flux, so the
+analysis puts a quarter of M on each of the four pairs of section
+inductors, as K elements of k = M / (4 sqrt(L_sec,a L_sec,b)) with the
+section inductors that the model computes. ngspice cannot couple
+inductors inside one instance of a subcircuit to those inside another from
+within the subcircuit, so the K elements follow the switch's .ends and name
+the sections through the benches' instance of the switch (Xdut). The
+analysis refuses a table whose pairs are not exactly those of the
+extraction's spirals. On two grounded spirals driven by a current at
+1 GHz, the open-circuit voltage of the second is j omega M within 2 % with
+the K elements in place (``tests/test_spiral_coupling.py``), and the sum
+itself is held to the closed forms of two coaxial square and circular loops
+within 2 %.
 
 4.2 Port references
 -------------------
@@ -986,9 +1064,9 @@ project, and CI prints the one list. The
 figures are written to ``build/check-straps/figures.csv`` and
 ``alone.csv``, and the datasheet of spdt_ka gives them. On the extraction
 alone, the project's runs give the figures of signoff to four decimals
-(2.1603 dB of loss and 24.4563 dB of isolation at tt and 27 C in a run of
-``.ci/run`` on a clean clone of f5c9233 on 2026-12-23, the build of the
-datasheet).
+(2.1790 dB of loss and 24.3570 dB of isolation at tt and 27 C, against
+signoff's 2.179 and 24.357 dB, in the run of 1770d45 on 2026-12-23, the
+build of the datasheet).
 
 The insertion of a strap is compared with hand calculations on two
 stand-in extractions in ``tests/test_strap_analysis.py``. The results are

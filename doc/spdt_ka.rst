@@ -11,22 +11,23 @@ and the load arm in an on-chip 50 Ohm rsil load. This is the first layout,
 with hand-picked sizes. On the signed-off extraction, which holds R and C
 but no inductance of the straps, it meets the loss, isolation, P1dB,
 switching and area rows at every point, and misses both return-loss rows,
-which the sizing and the feed spiral LF are to mend. With the strap and
-ground-return inductance added (section 5), isolation is still met when
-each port is referenced to its own ground pads (18.03 dB at worst), but
-misses the 17 dB row at every point when both ports are referenced to the
-vss pin (15.52 dB at ss and 125 C), because M2 then returns through the
+which the sizing and the feed spiral LF are to mend. The loss at 30 GHz
+meets its row by 0.011 dB at ss and 125 C. With the strap and ground-return
+inductance and the coupling between the spirals added (section 5),
+isolation is still met when each port is referenced to its own ground pads
+(17.81 dB at worst), but misses the 17 dB row at every point when both
+ports are referenced to the vss pin (15.37 dB at ss and 125 C), because M2
+then returns through the
 TopMetal1 bar between the ground pads. That miss stands in signoff/pending
 until the ground plane of the feed and ground issue replaces the bar. By
 the spiral model with its repaired capacitance, L4 resonates at 33.7 GHz,
 inside the band, and the sizing is to replace it.
 
 Every figure of sections 4 and 5 was measured on the project's extraction
-in a run of ``.ci/run`` on a clean clone of f5c9233 on 2026-12-23 (four
-cores), named the .ci/run of f5c9233 below. Its figures equal those of the
-CI run of fe3b6fa to the decimals given here. The tables of
-``doc/spdt_ka/`` and the three plots were written from that run's build by
-``make datasheet``.
+by ``make build``, ``signoff run signoff/spdt_ka.toml`` and ``make
+check-straps`` on a clean clone of 1770d45 on 2026-12-23 (four cores), named
+the run of 1770d45 below. The tables of ``doc/spdt_ka/`` and the three
+plots were written from that run's build by ``make datasheet``.
 
 1 Operation
 ===========
@@ -98,7 +99,7 @@ row and the marker the loss row at 30 GHz.
    :width: 100%
 
    S-parameters of both states after extraction, from ``make datasheet``
-   on the .ci/run of f5c9233.
+   on the run of 1770d45.
 
 4.3 Compression
 ---------------
@@ -110,7 +111,7 @@ plotted in the following figure, with the points of the bench's sweep.
    :width: 70%
 
    Compression at 30 GHz, antenna arm on, from ``make datasheet`` on the
-   .ci/run of f5c9233.
+   run of 1770d45.
 
 4.4 Switching
 -------------
@@ -122,15 +123,19 @@ plotted in the following figure.
    :width: 70%
 
    Envelope of a -10 dBm carrier at 30 GHz at ``ant``, from ``make
-   datasheet`` on the .ci/run of f5c9233.
+   datasheet`` on the run of 1770d45.
 
 5 Strap analysis
 ================
 
 The signed-off figures leave out the inductance of the straps and ground
-returns. ``make check-straps`` adds it to the extraction as the method
-document describes in section 4, and reruns sp_through and sp_isolate at
-the nine points.
+returns and the coupling between the spirals. ``make check-straps`` adds
+both to the extraction as the method document describes in section 4, and
+reruns sp_through and sp_isolate at the nine points. The coupling between
+the spirals (k of -0.016 to 0.012, the layout document, section 3) lowers
+isolation under own by 0.08 to 0.11 dB and moves loss and return loss by
+under 0.005 dB, in sp_isolate and sp_through with and without its K
+elements at ff and -40 C, tt and 27 C and ss and 125 C.
 
 5.1 Straps and ground returns
 -----------------------------
@@ -143,9 +148,11 @@ inserted inductance between the strap's two outermost nodes.
 
 .. include:: spdt_ka/straps.rst
 
-The signal straps carry 10 to 28 pH each as drawn (10 to 29 pH as placed).
-The ground returns carry more. M4 and the load reach the vss pin over 118
-and 77 pH of the ground bus, and the bar between the ground pads holds
+The signal straps carry 10 to 29 pH each as drawn (10 to 30 pH as placed).
+The ground returns carry more. M4 and the load reach the vss pin over part
+of the 150 pH ground bus (80 and 52 % of its drawn resistance on the first
+layout, the method document, section 4.1), and the bar between the ground
+pads holds
 179 pH as drawn. As placed between its outermost extracted nodes it holds
 186 pH, because the extracted resistance of the bar (678.6 mOhm) exceeds the
 drawn (654.5 mOhm) where it joins the pads, and each inserted inductor is
@@ -171,8 +178,8 @@ ground pads (179 pH drawn). The figures are given in the following table.
 
 With the straps, loss at 30 GHz falls slightly, because the series straps
 tune part of the capacitance at rfin, and the through-state return loss
-rises, but neither return-loss row is met. Isolation falls from 23.0 dB to
-18.0 dB at worst under own, and to 15.5 dB under vss_pin, which misses the
+rises, but neither return-loss row is met. Isolation falls from 22.9 dB to
+17.8 dB at worst under own, and to 15.4 dB under vss_pin, which misses the
 17 dB row at every point. These misses are listed in signoff/pending.
 
 5.3 Each strap alone
@@ -187,9 +194,9 @@ reference alone.
 .. include:: spdt_ka/straps_alone.rst
 
 Under own, the isolation is set by vss_m2, the 21 pH from M2's source to
-the outer ground pad (25.1 to 20.2 dB), and the bar between the pads has no
+the outer ground pad (24.8 to 20.0 dB), and the bar between the pads has no
 effect, because the probe joins the pads. Under vss_pin the bar alone takes
-the isolation from 24.5 to 18.3 dB. The ground plane of the feed and ground
+the isolation from 24.1 to 18.1 dB. The ground plane of the feed and ground
 issue is to replace both.
 
 6 Reproduction

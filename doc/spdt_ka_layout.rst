@@ -5,7 +5,8 @@ spdt_ka layout: floorplan and RF straps
 The whole switch is drawn by ``abirs build designs/spdt_ka.toml`` from the
 hand-picked first sizes of the design file. The figures below were made by
 that command (``make build``) and by ``signoff run signoff/spdt_ka.toml`` on
-2026-12-23, on the layout shown in the figure.
+a clone of 1770d45 on 2026-12-23, and the figure and the capacitance report
+by ``make layout-png`` and ``make cap-report`` on another clone of it.
 
 .. figure:: spdt_ka_layout.png
    :width: 100%
@@ -32,9 +33,9 @@ box to it.
 ================================ ===================================
 Item                             Value
 ================================ ===================================
-bounding box                     472.7 um by 210.2 um
-area                             99386 um2, against the 120000 um2 row
-spiral markers (IND)             109.4, 112.7, 109.4 and 115.1 um (L1 to L4)
+bounding box                     476.2 um by 210.7 um
+area                             100360 um2, against the 120000 um2 row
+spiral markers (IND)             110.9, 114.2, 110.9 and 115.6 um (L1 to L4)
 marker gap, rfin feed channel    2 um, 10 um
 strap band above the markers     3.4 to 17.4 um
 control lines (Metal4)           4 lines at 3 um pitch above the cells
@@ -44,7 +45,7 @@ pads                             50 um square, 100 um pitch
 The plan's sketch stacks each arm's two spirals across the axis. This layout
 places them in line along the band instead, with smaller spirals (w = 4 um)
 than the sketch assumed (118 um cells), and puts the pad row over the arm
-rather than at its end. The area row then holds with 17 % to spare.
+rather than at its end. The area row then holds with 16 % to spare.
 
 2 Tanks
 =======
@@ -56,10 +57,10 @@ leads leave it.
 ====== ===================== ============================== ========
 Tank   Device                Spiral (w, s, d, turns)        Model L
 ====== ===================== ============================== ========
-L1, M1 28 x 2.0 um, series   4, 2.1, 49.0 um, 3             818 pH
-L2, M2 12 x 2.5 um, shunt    4, 2.1, 64.5 um, 2             516 pH
-L3, M3 28 x 2.0 um, series   4, 2.1, 49.0 um, 3             818 pH
-L4, M4 12 x 2.5 um, shunt    4, 2.1, 42.5 um, 4             1242 pH
+L1, M1 28 x 2.0 um, series   4, 2.1, 50.5 um, 3             820 pH
+L2, M2 12 x 2.5 um, shunt    4, 2.1, 66.0 um, 2             517 pH
+L3, M3 28 x 2.0 um, series   4, 2.1, 50.5 um, 3             820 pH
+L4, M4 12 x 2.5 um, shunt    4, 2.1, 43.0 um, 4             1237 pH
 ====== ===================== ============================== ========
 
 The shunt devices have an even finger count, so both outer diffusions are
@@ -80,17 +81,17 @@ table. The build prints it and writes it to ``build/straps/spdt_ka.csv``.
 ========= =============================== ========== ======
 Strap     Between                         Length     L
 ========= =============================== ========== ======
-rfin_m1   rfin junction and M1            56.8 um    28.0 pH
-ant_m1    M1 and the pad neck             53.6 um    25.9 pH
-ant_m2    M2 and the pad neck             53.4 um    25.7 pH
-ant_pad   neck up to the signal pad       27.7 um    10.1 pH
-vss_m2    M2 source to the outer G pad    57.1 um    21.3 pH
-rfin_m3   rfin junction and M3            56.8 um    28.0 pH
-ld_m3     M3 and the load                 54.2 um    26.3 pH
-ld_m4     M4 and the load                 54.0 um    26.1 pH
-vss_m4    M4 source to the ground bus     43.7 um    15.8 pH
+rfin_m1   rfin junction and M1            57.6 um    28.7 pH
+ant_m1    M1 and the pad neck             54.4 um    26.6 pH
+ant_m2    M2 and the pad neck             54.1 um    26.4 pH
+ant_pad   neck up to the signal pad       27.7 um    10.3 pH
+vss_m2    M2 source to the outer G pad    56.3 um    21.3 pH
+rfin_m3   rfin junction and M3            57.6 um    28.7 pH
+ld_m3     M3 and the load                 54.7 um    26.8 pH
+ld_m4     M4 and the load                 54.5 um    26.6 pH
+vss_m4    M4 source to the ground bus     43.7 um    16.0 pH
 vss_rl    load to the ground bus (4 um)   20.7 um    9.8 pH
-vss_bus   ground bus, whole (25 um)       222.7 um   146.8 pH
+vss_bus   ground bus, whole (25 um)       226.2 um   150.1 pH
 vss_bar   bar between the G pads (TM1)    200.0 um   179.4 pH
 ========= =============================== ========== ======
 
@@ -102,6 +103,32 @@ ground pads are ground returns, listed so that the strap analysis can carry
 them. The signed-off extraction carries the straps' resistance and
 capacitance but no inductance, which the strap analysis adds (the datasheet
 of spdt_ka, section 5).
+
+The spirals couple to each other as well. The build sums the mutual
+inductance of every pair over their drawn centre lines, from LA to LB of
+each, with the routine that sums the straps (``abirs.spiral_coupling``),
+prints it beside the straps and writes it to
+``build/straps/spdt_ka_spirals.csv``. The pairs are given in the following
+table, with k taken over the model Ls of the two spirals.
+
+======== ========= ========
+Spirals  M         k
+======== ========= ========
+L1, L2   -10.29 pH -0.0158
+L1, L3   9.58 pH   0.0117
+L1, L4   1.41 pH   0.0014
+L2, L3   0.94 pH   0.0014
+L2, L4   0.35 pH   0.0004
+L3, L4   -14.89 pH -0.0148
+======== ========= ========
+
+The two spirals of one arm wind the same way, so the return field of each
+opposes the other's own field and M is negative. The load arm's spirals are
+mirrored, so the series spirals on either side of the axis wind in opposite
+senses and M is positive. The strap analysis carries every pair as K
+elements between the section inductors of the two models, a quarter of M on
+each of the four section pairs. The signed-off extraction carries none of
+it.
 
 4 Pads, ground and controls
 ===========================
@@ -125,7 +152,7 @@ the tile's ground plane tie the two pads at RF.
 ========
 
 ``signoff run signoff/spdt_ka.toml`` on this layout passed drc, lvs (21
-devices and 6 ports), pex and the area row (99386 um2), and caught the three
+devices and 6 ports), pex and the area row (100360 um2), and caught the three
 layout faults: the shorted antenna shunt device and the opened rfin strap
 fail lvs, and the TopMetal1 spacing cut fails drc. The benches of the
 specification measure every other row at the nine points (the method
@@ -137,13 +164,14 @@ runs, the review found the input return loss under 10 dB at 40 GHz in both
 states with these hand-picked sizes, because the spirals were picked without
 the wiring and well capacitance at each node. The benches confirm it
 (6.47 dB through and 4.86 dB isolate at worst with the first spiral model,
-and 5.72 and 4.30 dB with the repaired spiral capacitance, by which L4
-resonates at 33.7 GHz), and both rows stand in signoff/pending until the
-sizing step.
+5.72 and 4.30 dB with the repaired spiral capacitance, by which L4
+resonates at 33.7 GHz, and 5.67 and 4.27 dB with Ls refitted over the
+sizing's range), and both rows stand in signoff/pending until the sizing
+step.
 
 The capacitance report (``make cap-report``, in the extraction report of
-spdt_ka) gives 1059 fF for the project's extraction against 189 fF from
+spdt_ka) gives 1062 fF for the project's extraction against 190 fF from
 Magic, whose figure loses the RF nets' capacitance because it reads each
-spiral as a wire. On the copy without spirals, kpex's wiring is 409 fF
-against Magic's 309 fF (ratio 1.33). The project's share is over one half in
+spiral as a wire. On the copy without spirals, kpex's wiring is 411 fF
+against Magic's 310 fF (ratio 1.33). The project's share is over one half in
 both, so the plan's postsim fallback is not applied.

@@ -28,7 +28,7 @@ the signoff of every configuration under `signoff/`, the main job
 
     make
 
-Run the tests (6 min):
+Run the tests (7 min on two cores):
 
     make test
 
@@ -36,8 +36,11 @@ Build one design file into `build/netlist`, `build/gds` and `build/pex`
 (`designs/spdt_ka.toml` for the whole switch, `designs/ka_cells.toml` for
 the central cells on their own). The build prints each step as it goes,
 with the self-resonance of every spiral, and for the whole switch the
-partial inductance of each RF strap, which it also writes to
-`build/straps/spdt_ka.csv` (3 min for spdt_ka):
+partial inductance of each RF strap and the mutual inductance of each pair
+of spirals, which it also writes to `build/straps/spdt_ka.csv` and
+`build/straps/spdt_ka_spirals.csv` (3 min for spdt_ka). A spiral outside
+the range that the spiral model was fitted on is refused before anything
+is written:
 
     .venv/bin/abirs build designs/spdt_ka.toml
 
@@ -66,7 +69,8 @@ fault (5 s):
     make check-loss
 
 Rerun the S-parameter benches with the inductance of every strap and
-ground return added to the extraction, at the nine points and under two
+ground return and the coupling between the spirals added to the
+extraction, at the nine points and under two
 port references, against the specification's rows. A line is printed for
 each finished run, and the misses stand in `signoff/pending` under
 `check-straps:` (4 min):
@@ -93,12 +97,13 @@ Open a built layout with the kit's technology and layer properties:
             -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp \
             build/gds/spdt_ka.gds
 
-Refit the spiral model's Wheeler coefficients and the coupling of its two
-sections, and the closed-form capacitances per length from the
-two-dimensional electrostatic solve. Each fit prints its progress and ends
-with its largest error and elapsed time; copy the printed coefficients into
-`abirs/spiral_model.py` and `abirs/spiral_capacitance.py`, and rewrite the
-SPICE model (83, 108, 40 and 1 s):
+Refit the spiral model's inductance (a monomial for each turn count) and
+the coupling of its two sections, and the closed-form capacitances per
+length from the two-dimensional electrostatic solve. Each fit prints its
+progress and ends with its largest error and elapsed time; copy the printed
+coefficients into `abirs/spiral_model.py` and `abirs/spiral_capacitance.py`,
+and rewrite the SPICE model (151 and 40 s on four cores for the first two,
+40 and 1 s on two cores for the last two):
 
     .venv/bin/python -m abirs.spiral_model --fit-inductance doc/spiral_inductance_fit.csv
     .venv/bin/python -m abirs.spiral_model --fit-coupling doc/spiral_coupling_fit.csv
@@ -113,7 +118,7 @@ tests, whose fit this prints (8 min):
 Pick the spiral of highest Q for an Ls under the self-resonance rule
 (at least 44 GHz with LB grounded), and compare the model with the ladder of
 the drawn winding for one spiral or for the table of `doc/method.rst`
-(2, 16 and 53 s):
+(2, 16 and 96 s):
 
     .venv/bin/python -m abirs.spiral_model --choose 1.0e-9
     .venv/bin/python -m abirs.winding_ladder --w 4 --s 2.1 --d 42.5 --turns 4 --case substrate
