@@ -39,11 +39,11 @@ FIT_TABLE = Path("doc/spiral_inductance_fit.csv")
 # python -m abirs.spiral_model --fit-inductance.
 
 INDUCTANCE = {
-    1: ( 1.12263, -0.60275, -0.12496,  1.80218,  0.00030),
-    2: ( 4.31921, -1.60367, -0.07891,  2.78496, -0.03010),
-    3: ( 9.88668, -1.59788, -0.06768,  2.76098, -0.03428),
-    4: (18.78483, -1.60423, -0.05676,  2.74378, -0.03388),
-    5: (30.84326, -1.61189, -0.04685,  2.73367, -0.02950),
+    1: ( 1.02771, -0.25191, -0.15261,  1.47511,  0.00402),
+    2: ( 4.24310, -1.55268, -0.08247,  2.73798, -0.03194),
+    3: ( 9.53923, -1.50534, -0.07616,  2.67664, -0.04073),
+    4: (19.60836, -1.66804, -0.04967,  2.79846, -0.02956),
+    5: (31.18102, -1.61609, -0.04629,  2.73576, -0.02974),
 }
 
 # The skin factor F of Rs is fitted by python tests/crosssection.py skin to
@@ -249,8 +249,11 @@ def _sizes(spiral: Spiral) -> dict[str, float]:
 
 
 def in_fit_range(spiral: Spiral) -> bool:
-    return all(low - 1e-9 <= _sizes(spiral)[key] <= high + 1e-9
-               for key, (low, high) in FIT_RANGE.items())
+    try:
+        check_fit_range(spiral, "")
+    except FitRangeError:
+        return False
+    return True
 
 
 def check_fit_range(spiral: Spiral, name: str) -> None:
@@ -316,13 +319,31 @@ def fit_monomial(geometries: list[Spiral], sums: list[float]
     target = np.log(np.array(sums) / PICO)
     start = np.linalg.lstsq(columns, target, rcond=None)[0]
 
-    def worst(vector):
-        return float(np.max(np.abs(np.exp(columns @ vector - target) - 1)))
-    best = minimize(worst, start, method="Nelder-Mead",
-                    options={"xatol": 1e-9, "fatol": 1e-12,
-                             "maxiter": 40000, "maxfev": 40000})
+    def errors(vector):
+        return np.exp(columns @ vector - target) - 1
+
+    def slopes(vector):
+        return np.exp(columns @ vector - target)[:, None] * columns
+
+    # Nelder-Mead on the largest error stalls short of the optimum, as it
+    # did on the skin fit, so the bound t on every error is made least.
+    size = len(geometries)
+    bounds = {"type": "ineq",
+              "fun": lambda z: np.concatenate([z[-1] - errors(z[:-1]),
+                                               z[-1] + errors(z[:-1])]),
+              "jac": lambda z: np.block([
+                  [-slopes(z[:-1]), np.ones((size, 1))],
+                  [slopes(z[:-1]), np.ones((size, 1))]])}
+    best = minimize(lambda z: z[-1],
+                    np.append(start, np.max(np.abs(errors(start)))),
+                    jac=lambda z: np.eye(z.size)[-1], method="SLSQP",
+                    constraints=[bounds],
+                    options={"maxiter": 200, "ftol": 1e-15})
+    if not best.success:
+        raise ValueError(f"the inductance fit of {geometries[0].turns} "
+                         f"turns did not converge: {best.message}")
     coefficients = (round(math.exp(best.x[0]), 5),
-                    *(round(float(value), 5) for value in best.x[1:]))
+                    *(round(float(value), 5) for value in best.x[1:-1]))
     errors = [_monomial(spiral, coefficients) / value - 1
               for spiral, value in zip(geometries, sums)]
     return coefficients, max(abs(error) for error in errors)

@@ -14,11 +14,13 @@ import math
 import re
 from collections import defaultdict
 from dataclasses import dataclass
+from itertools import combinations
 from pathlib import Path
 
 import numpy as np
 
-from abirs import extract, spiral_coupling, spiral_model, stack, straps
+from abirs import (extract, spiral_coupling, spiral_model, stack, straps,
+                   units)
 from abirs.extract import Node
 from abirs.spiral_geometry import Spiral
 
@@ -372,10 +374,9 @@ def extracted_spirals(lines: list[str]) -> dict[str, Spiral]:
         sizes = {key.lower(): value for key, value
                  in SPIRAL_SIZE.findall(line)}
         try:
-            spiral = Spiral(
-                w=float(sizes["w"].rstrip("uU")),
-                s=float(sizes["s"].rstrip("uU")),
-                d=float(sizes["d"].rstrip("uU")), turns=int(sizes["nr_r"]))
+            spiral = Spiral(*(round(units.spice_number(sizes[key]) * 1e6, 9)
+                              for key in ("w", "s", "d")),
+                            turns=int(sizes["nr_r"]))
         except (KeyError, ValueError) as error:
             raise StrapAnalysisError(f"spiral instance without readable "
                                      f"w, s, d and nr_r: {line}") from error
@@ -387,7 +388,7 @@ def coupling_lines(pairs: list[spiral_coupling.Pair],
                    spirals: dict[str, Spiral]) -> list[str]:
     """K elements of every pair, after the subcircuit; every pair of the
     extraction's spirals must be given once."""
-    expected = {frozenset(pair) for pair in _pairs_of(sorted(spirals))}
+    expected = {frozenset(pair) for pair in combinations(spirals, 2)}
     given = {frozenset((pair.first.upper(), pair.second.upper()))
              for pair in pairs}
     if given != expected:
@@ -411,9 +412,6 @@ def coupling_lines(pairs: list[spiral_coupling.Pair],
                              f"L.{BENCH_INSTANCE}.X{second}.LS{b} {k:.6e}")
     return lines
 
-
-def _pairs_of(names: list[str]) -> list[tuple[str, str]]:
-    return [(a, b) for index, a in enumerate(names) for b in names[index + 1:]]
 
 
 REFERENCES = {

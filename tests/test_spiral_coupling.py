@@ -247,6 +247,14 @@ def test_k_elements_need_every_pair():
     assert strap_analysis.coupling_lines([], {}) == []
 
 
+def test_spiral_sizes_read_in_any_spice_form():
+    found = strap_analysis.extracted_spirals(
+        ["XL1 a b vss inductor2 w=4u s=2.1u d=50.5u nr_r=3 postsim=1",
+         "XL2 c d vss inductor2 w=4e-6 s=2.1e-6 d=5.05e-5 nr_r=3"])
+    assert found == {"L1": Spiral(4.0, 2.1, 50.5, 3),
+                     "L2": Spiral(4.0, 2.1, 50.5, 3)}
+
+
 def test_spiral_instance_without_sizes_fails():
     with pytest.raises(strap_analysis.StrapAnalysisError,
                        match="without readable w, s, d and nr_r"):

@@ -77,34 +77,38 @@ def mismatch(label: str, python: float, spice_value: float) -> list[str]:
 # ----------------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("temperature", [COLD, HOT])
-def test_grounded_rs_matches_spice(spice, temperature):
-    misses = []
-    for geometry, frequency, label in cases():
-        z = found_impedance(spice[temperature], f"g{label}")
-        where = f"{geometry} at {frequency / 1e9:g} GHz, {temperature:g} C"
-        python = spiral_model.impedance(geometry, frequency, temperature)
-        misses += mismatch(f"{where}, Re Z", python.real, z.real)
-        misses += mismatch(f"{where}, Q", spiral_model.quality(
-            geometry, frequency, temperature), z.imag / z.real)
-        misses += mismatch(f"{where}, Leff", spiral_model.effective_inductance(
-            geometry, frequency, temperature),
-            z.imag / (2 * math.pi * frequency))
-    assert not misses, "\n".join(misses)
+def grounded(geometry, frequency, temperature, z):
+    # Re Z, Q and Leff with LB grounded: Python, then ngspice
+    python = spiral_model.impedance(geometry, frequency, temperature)
+    return [("Re Z", python.real, z.real),
+            ("Q", spiral_model.quality(geometry, frequency, temperature),
+             z.imag / z.real),
+            ("Leff", spiral_model.effective_inductance(
+                geometry, frequency, temperature),
+             z.imag / (2 * math.pi * frequency))]
+
+
+def series(geometry, frequency, temperature, z):
+    # Rs and the ladder's impedance: Python, then ngspice
+    ladder = spiral_model.ladder_impedance(geometry, frequency, temperature)
+    return [("Rs", spiral_model.series_resistance(
+                geometry, frequency, temperature), z.real),
+            ("ladder Re", ladder.real, z.real),
+            ("ladder Im", ladder.imag, z.imag)]
 
 
 @pytest.mark.parametrize("temperature", [COLD, HOT])
-def test_series_resistance_matches_spice(spice, temperature):
+@pytest.mark.parametrize("prefix, figures", [("g", grounded),
+                                             ("s", series)],
+                         ids=["grounded", "series"])
+def test_python_matches_spice(spice, temperature, prefix, figures):
     misses = []
     for geometry, frequency, label in cases():
-        z = found_impedance(spice[temperature], f"s{label}")
+        z = found_impedance(spice[temperature], f"{prefix}{label}")
         where = f"{geometry} at {frequency / 1e9:g} GHz, {temperature:g} C"
-        ladder = spiral_model.ladder_impedance(geometry, frequency,
-                                               temperature)
-        misses += mismatch(f"{where}, Rs", spiral_model.series_resistance(
-            geometry, frequency, temperature), z.real)
-        misses += mismatch(f"{where}, ladder Re", ladder.real, z.real)
-        misses += mismatch(f"{where}, ladder Im", ladder.imag, z.imag)
+        for name, python, spice_value in figures(geometry, frequency,
+                                                 temperature, z):
+            misses += mismatch(f"{where}, {name}", python, spice_value)
     assert not misses, "\n".join(misses)
 
 # ----------------------------------------------------------------------------
