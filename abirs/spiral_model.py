@@ -327,23 +327,27 @@ def fit_monomial(geometries: list[Spiral], sums: list[float]
 
     # Nelder-Mead on the largest error stalls short of the optimum, as it
     # did on the skin fit, so the bound t on every error is made least.
+    # An exact fit has no bound left to lower, which SLSQP cannot step on.
     size = len(geometries)
-    bounds = {"type": "ineq",
-              "fun": lambda z: np.concatenate([z[-1] - errors(z[:-1]),
-                                               z[-1] + errors(z[:-1])]),
-              "jac": lambda z: np.block([
-                  [-slopes(z[:-1]), np.ones((size, 1))],
-                  [slopes(z[:-1]), np.ones((size, 1))]])}
-    best = minimize(lambda z: z[-1],
-                    np.append(start, np.max(np.abs(errors(start)))),
-                    jac=lambda z: np.eye(z.size)[-1], method="SLSQP",
-                    constraints=[bounds],
-                    options={"maxiter": 200, "ftol": 1e-15})
-    if not best.success:
-        raise ValueError(f"the inductance fit of {geometries[0].turns} "
-                         f"turns did not converge: {best.message}")
-    coefficients = (round(math.exp(best.x[0]), 5),
-                    *(round(float(value), 5) for value in best.x[1:-1]))
+    vector = start
+    if np.max(np.abs(errors(start))) > 1e-9:
+        bounds = {"type": "ineq",
+                  "fun": lambda z: np.concatenate([z[-1] - errors(z[:-1]),
+                                                   z[-1] + errors(z[:-1])]),
+                  "jac": lambda z: np.block([
+                      [-slopes(z[:-1]), np.ones((size, 1))],
+                      [slopes(z[:-1]), np.ones((size, 1))]])}
+        best = minimize(lambda z: z[-1],
+                        np.append(start, np.max(np.abs(errors(start)))),
+                        jac=lambda z: np.eye(z.size)[-1], method="SLSQP",
+                        constraints=[bounds],
+                        options={"maxiter": 200, "ftol": 1e-15})
+        if not best.success:
+            raise ValueError(f"the inductance fit of {geometries[0].turns} "
+                             f"turns did not converge: {best.message}")
+        vector = best.x[:-1]
+    coefficients = (round(math.exp(vector[0]), 5),
+                    *(round(float(value), 5) for value in vector[1:]))
     errors = [_monomial(spiral, coefficients) / value - 1
               for spiral, value in zip(geometries, sums)]
     return coefficients, max(abs(error) for error in errors)
