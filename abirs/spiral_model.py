@@ -294,12 +294,40 @@ def fit_grid() -> list[Spiral]:
     return grid
 
 
+def bounded_minimax(errors, slopes, start: np.ndarray,
+                    label: str) -> np.ndarray:
+    """Parameters that make the largest of the errors least, from start.
+
+    Nelder-Mead on the largest error stalls short of the optimum at a
+    point that moves with the last bits of the data, so the bound t on
+    every error is made least by SLSQP with the exact slopes. An exact fit
+    has no bound left to lower, which SLSQP cannot step on.
+    """
+    from scipy.optimize import minimize
+
+    if np.max(np.abs(errors(start))) <= 1e-9:
+        return start
+    size = len(errors(start))
+    bounds = {"type": "ineq",
+              "fun": lambda z: np.concatenate([z[-1] - errors(z[:-1]),
+                                               z[-1] + errors(z[:-1])]),
+              "jac": lambda z: np.block([
+                  [-slopes(z[:-1]), np.ones((size, 1))],
+                  [slopes(z[:-1]), np.ones((size, 1))]])}
+    best = minimize(lambda z: z[-1],
+                    np.append(start, np.max(np.abs(errors(start)))),
+                    jac=lambda z: np.eye(z.size)[-1], method="SLSQP",
+                    constraints=[bounds],
+                    options={"maxiter": 200, "ftol": 1e-15})
+    if not best.success:
+        raise ValueError(f"{label} did not converge: {best.message}")
+    return best.x[:-1]
+
+
 def fit_monomial(geometries: list[Spiral], sums: list[float]
                  ) -> tuple[tuple[float, ...], float]:
     """Minimax monomial of one turn count against the sums; returns beta
     in pH and the four powers, rounded, and the largest error."""
-    from scipy.optimize import minimize
-
     if len(geometries) < 5 or len(geometries) != len(sums):
         raise ValueError(f"the fit needs one sum for each of at least five "
                          f"geometries, not {len(sums)} for "
@@ -325,32 +353,14 @@ def fit_monomial(geometries: list[Spiral], sums: list[float]
     def slopes(vector):
         return np.exp(columns @ vector - target)[:, None] * columns
 
-    # Nelder-Mead on the largest error stalls short of the optimum, as it
-    # did on the skin fit, so the bound t on every error is made least.
-    # An exact fit has no bound left to lower, which SLSQP cannot step on.
-    size = len(geometries)
-    vector = start
-    if np.max(np.abs(errors(start))) > 1e-9:
-        bounds = {"type": "ineq",
-                  "fun": lambda z: np.concatenate([z[-1] - errors(z[:-1]),
-                                                   z[-1] + errors(z[:-1])]),
-                  "jac": lambda z: np.block([
-                      [-slopes(z[:-1]), np.ones((size, 1))],
-                      [slopes(z[:-1]), np.ones((size, 1))]])}
-        best = minimize(lambda z: z[-1],
-                        np.append(start, np.max(np.abs(errors(start)))),
-                        jac=lambda z: np.eye(z.size)[-1], method="SLSQP",
-                        constraints=[bounds],
-                        options={"maxiter": 200, "ftol": 1e-15})
-        if not best.success:
-            raise ValueError(f"the inductance fit of {geometries[0].turns} "
-                             f"turns did not converge: {best.message}")
-        vector = best.x[:-1]
+    vector = bounded_minimax(errors, slopes, start,
+                             f"the inductance fit of {geometries[0].turns} "
+                             "turns")
     coefficients = (round(math.exp(vector[0]), 5),
                     *(round(float(value), 5) for value in vector[1:]))
-    errors = [_monomial(spiral, coefficients) / value - 1
+    misses = [_monomial(spiral, coefficients) / value - 1
               for spiral, value in zip(geometries, sums)]
-    return coefficients, max(abs(error) for error in errors)
+    return coefficients, max(abs(miss) for miss in misses)
 
 
 def write_fit_table(path: Path, workers: int

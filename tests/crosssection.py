@@ -16,6 +16,7 @@ import numpy as np
 
 from abirs import stack
 from abirs.spiral_geometry import Spiral, centerline, turn_at
+from abirs.spiral_model import bounded_minimax
 
 MU_0 = 4e-7 * math.pi
 UM = 1e-6
@@ -247,7 +248,7 @@ def _skin_samples() -> tuple[list, list]:
 def skin_fit(singles: list, groups: list) -> dict[str, float]:
     """Unrounded coefficients, the first bracket by least squares on the
     single tracks and M by the least worst error on the groups."""
-    from scipy.optimize import least_squares, minimize
+    from scipy.optimize import least_squares
 
     rows = np.array([[1.0, depth / width, math.log(width / thickness)]
                      for width, thickness, depth, _ in singles])
@@ -287,23 +288,13 @@ def skin_fit(singles: list, groups: list) -> dict[str, float]:
 
     # Nelder-Mead on the largest error stalled short of the optimum, at a
     # point that moved with the last bits of the solve, and those change
-    # with the BLAS thread count. The bound form below converges to the
-    # point where seven groups share the largest error.
-    size = len(groups)
-    bounds = {"type": "ineq",
-              "fun": lambda z: np.concatenate([z[-1] - errors(z[:-1]),
-                                               z[-1] + errors(z[:-1])]),
-              "jac": lambda z: np.block([
-                  [-jacobian(z[:-1]), np.ones((size, 1))],
-                  [jacobian(z[:-1]), np.ones((size, 1))]])}
-    result = minimize(lambda z: z[-1],
-                      np.append(start, np.max(np.abs(errors(start)))),
-                      jac=lambda z: np.eye(z.size)[-1], method="SLSQP",
-                      constraints=[bounds],
-                      options={"maxiter": 200, "ftol": 1e-15})
-    if not result.success:
-        raise RuntimeError(f"skin fit: {result.message}")
-    return coefficients(result.x[:-1])
+    # with the BLAS thread count. The bound form converges to the point
+    # where seven groups share the largest error.
+    try:
+        return coefficients(bounded_minimax(errors, jacobian, start,
+                                            "skin fit"))
+    except ValueError as error:
+        raise RuntimeError(str(error)) from error
 
 
 def skin_worst(coefficients: dict[str, float], singles: list,
