@@ -20,9 +20,9 @@ search issue and the crossing study. A figure of the project's own runs
 names the run that made it. The .ci/run of f5c9233 is a run of ``.ci/run``
 on a clean clone of f5c9233 on 2026-12-23 (four cores), whose build made
 the datasheet of spdt_ka until the spiral model was refitted over the
-sizing's range. The run of 1770d45 is ``make build``, ``signoff run
+sizing's range. The run of 7d2d7f1 is ``make build``, ``signoff run
 signoff/spdt_ka.toml`` and ``make check-straps`` on a clean clone of
-1770d45 on 2026-12-23 (four cores), whose build makes the datasheet now. A
+7d2d7f1 on 2026-12-24 (four cores), whose build makes the datasheet now. A
 figure in the failing case column without
 a run is the reviewer's own, from the review's decks.
 
@@ -438,7 +438,7 @@ points in CI.
      - the spiral model's tests, ``tests/test_build.py``
      - closed. Ls is a monomial for each turn count, fitted over w 2.1 to
        10 um, s 2.1 to 5 um, d 15 to 120 um and 1 to 5 turns with a
-       largest error of 2.02 % (the method document, section 1.1).
+       largest error of 1.88 % (the method document, section 1.1).
        ``abirs build`` and the spiral chooser refuse a spiral outside
        that range, naming the spiral and the bound.
    * - H5
@@ -482,7 +482,7 @@ points in CI.
        arm), and the strap analysis carries it as K elements between the
        section inductors. Under the reference own it lowers isolation by
        0.08 to 0.11 dB and raises loss at 30 GHz by 0.004 dB (ff -40 C,
-       tt 27 C and ss 125 C, in the run of 1770d45).
+       tt 27 C and ss 125 C, in the run of 7d2d7f1).
    * - H8
      - A solid ground plane fails the kit's slit rules (Slt.c.TM1 and
        Slt.c.TM2 beyond 30 um).

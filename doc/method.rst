@@ -95,27 +95,31 @@ n        1 to 5 turns         1, 2, 3, 4, 5
 ======== ==================== ===================================
 
 The coefficients and the largest error of each turn count over the grid are
-given in the following table. The fit and every point of it are written by
+given in the following table. The minimax is a bounded search (SLSQP on
+the least bound of the relative errors, started from least squares on the
+logarithms), because a Nelder-Mead search on the largest error stopped
+short of the optimum, by up to 0.14 % at one turn. The fit and every point
+of it are written by
 ``python -m abirs.spiral_model --fit-inductance doc/spiral_inductance_fit.csv``,
-which took 151 s on four cores and gives the same coefficients on every run.
+which took 95 s on six cores.
 
 ===== ========= ======== ======== ======= ======== ============= ==========
 n     beta (pH) a1       a2       a3      a4       Largest error Geometries
 ===== ========= ======== ======== ======= ======== ============= ==========
-1     1.12263   -0.60275 -0.12496 1.80218 0.00030  2.02 %        199
-2     4.31921   -1.60367 -0.07891 2.78496 -0.03010 1.18 %        152
-3     9.88668   -1.59788 -0.06768 2.76098 -0.03428 1.28 %        152
-4     18.78483  -1.60423 -0.05676 2.74378 -0.03388 1.26 %        152
-5     30.84326  -1.61189 -0.04685 2.73367 -0.02950 1.23 %        152
+1     1.02771   -0.25191 -0.15261 1.47511 0.00402  1.88 %        199
+2     4.24310   -1.55268 -0.08247 2.73798 -0.03194 1.17 %        152
+3     9.53923   -1.50534 -0.07616 2.67664 -0.04073 1.26 %        152
+4     19.60836  -1.66804 -0.04967 2.79846 -0.02956 1.26 %        152
+5     31.18102  -1.61609 -0.04629 2.73576 -0.02974 1.21 %        152
 ===== ========= ======== ======== ======= ======== ============= ==========
 
 Between the grid points the error stays as small: on 24 drawable
 geometries drawn evenly over the range with the seed 20261223, the largest
-is 1.18 % (``test_inductance_between_grid_points`` in
+is 1.20 % (``test_inductance_between_grid_points`` in
 ``tests/test_spiral_model.py``, which also holds the first spiral_test, the
 corners of the range and the four spirals of spdt_ka within 3 %). For the
 first spiral_test (w 5 um, s 2.1 um, d 60 um, 3 turns) the model gives
-987 pH against a sum of 993 pH (-0.6 %). Over the same range Rs stays
+989 pH against a sum of 993 pH (-0.4 %). Over the same range Rs stays
 within 2.94 % of the current solve on groups of tracks and within 5.53 % on
 single tracks (section 1.2), and the ladder that carries it over frequency
 adds up to 1.9 % between its anchors.
@@ -134,7 +138,7 @@ K2 = 2.9862) it held within 2.91 % there, but it has no term in w, and a
 minimax of K1 and K2 on the sums of the grid above, run once for this
 comparison with the fit's own code, missed by up to 8.7 % over the whole
 range (7.7 % at one turn with a K1 and K2 for each turn count). The spirals
-of spdt_ka read 1.6 to 3.0 % lower in Ls with the monomial than with the
+of spdt_ka read 1.7 to 2.8 % lower in Ls with the monomial than with the
 refit Wheeler form, and their inner diameters were raised by 0.5 to 1.5 um
 so that each keeps the Ls it was picked for.
 
@@ -243,7 +247,7 @@ corner.
 The ladder's own inductance L1 + L2 stands for the internal inductance of
 the tracks, which falls as the current moves to the surface. It is taken
 out of the sections' inductors, so that L at low frequency stays Ls. For
-w 4 um, s 2.1 um, d 42.5 um and 4 turns it is 72 pH of 1222 pH, and from DC to
+w 4 um, s 2.1 um, d 42.5 um and 4 turns it is 72 pH of 1221 pH, and from DC to
 33 GHz it falls by 48 pH against the current solve's 52 pH.
 
 1.3 Capacitance per length
@@ -463,15 +467,15 @@ none below 60 GHz.
 
 The model and the ladder are given in the following table, written by
 ``python -m abirs.winding_ladder --table doc/method/spiral_ladder.rst``
-on 2026-12-23 (96 s on two cores), on the model of this document. L is
+on 2026-12-23 (97 s on two cores), on the model of this document. L is
 Im(Zin)/omega with LB grounded, so it rises towards the self-resonance and
 is negative above it.
 
 .. include:: method/spiral_ladder.rst
 
 The model takes the substrate as the ladder's second case does. Against
-that case its self-resonance with LB grounded lies between 2.1 % below
-(single turn) and 4.0 % above (L4), the one across the leads between 7.6 %
+that case its self-resonance with LB grounded lies between 1.8 % below
+(single turn) and 4.0 % above (L4), the one across the leads between 7.4 %
 below and 5.4 % above, and its L at 1 GHz within 1.0 %. For the single turn
 the two cases bracket the model; for the spirals of three and four turns
 the model lies above both. ``tests/test_spiral_against_ladder.py`` holds
@@ -515,9 +519,9 @@ so that each spiral keeps its Ls.
 Spiral  w/s/d um, turns          SRF first (GHz)   SRF now (GHz)     L 33 GHz first   L 33 GHz now
                                                                      (pH)             (pH)
 ======= ======================== ================= ================= ================ ================
-L1, L3  4/2.1/49, 3; now d 50.5  64.0              48.1              1112             1480
-L2      4/2.1/64.5, 2; now d 66  99.6              71.6              579              629
-L4      4/2.1/42.5, 4; now d 43  43.4              33.7              2917             10217
+L1, L3  4/2.1/49, 3; now d 50.5  64.0              48.1              1112             1486
+L2      4/2.1/64.5, 2; now d 66  99.6              71.6              579              628
+L4      4/2.1/42.5, 4; now d 43  43.4              33.7              2917             10283
 ======= ======================== ================= ================= ================ ================
 
 L4 resonates inside the band and breaks the rule, and it is listed by the
@@ -599,10 +603,10 @@ w, s, d (um), n     Ls     k     Rs     C_sec  C_across Cox_end Cox_mid Q    f_S
                     (pH)         (Ohm)  (fF)   (fF)     (fF)    (fF)         (GHz) (GHz)
 =================== ====== ===== ====== ====== ======== ======= ======= ==== ===== ======
 4, 5, 60.5, 3       989    0.466 7.73   1.03   5.01     11.12   19.46   10.1 48.6  59.7
-5, 2.1, 60, 3       987    0.531 7.37   2.15   10.40    10.55   17.76   6.2  39.8  44.8
-4, 2.1, 50, 2       373    0.491 4.26   1.76   3.72     6.32    10.25   14.4 94.1  111.4
+5, 2.1, 60, 3       989    0.531 7.37   2.15   10.40    10.55   17.76   6.2  39.8  44.7
+4, 2.1, 50, 2       373    0.491 4.25   1.76   3.72     6.32    10.25   14.4 94.1  111.4
 8, 3, 90, 2         699    0.500 3.75   2.48   5.05     14.13   24.52   15.6 53.1  65.8
-4, 2.1, 43, 4       1237   0.665 9.81   1.52   13.20    9.83    16.31   0.7  33.7  36.9
+4, 2.1, 43, 4       1235   0.665 9.81   1.52   13.20    9.83    16.31   0.7  33.7  36.9
 =================== ====== ===== ====== ====== ======== ======= ======= ==== ===== ======
 
 The first model put 5.8 fF across the leads and 4.0 fF from each lead to
@@ -1064,8 +1068,8 @@ project, and CI prints the one list. The
 figures are written to ``build/check-straps/figures.csv`` and
 ``alone.csv``, and the datasheet of spdt_ka gives them. On the extraction
 alone, the project's runs give the figures of signoff to four decimals
-(2.1790 dB of loss and 24.3570 dB of isolation at tt and 27 C, against
-signoff's 2.179 and 24.357 dB, in the run of 1770d45 on 2026-12-23, the
+(2.1797 dB of loss and 24.3333 dB of isolation at tt and 27 C, against
+signoff's 2.1797 and 24.3333 dB, in the run of 7d2d7f1 on 2026-12-24, the
 build of the datasheet).
 
 The insertion of a strap is compared with hand calculations on two

@@ -12,11 +12,11 @@ with hand-picked sizes. On the signed-off extraction, which holds R and C
 but no inductance of the straps, it meets the loss, isolation, P1dB,
 switching and area rows at every point, and misses both return-loss rows,
 which the sizing and the feed spiral LF are to mend. The loss at 30 GHz
-meets its row by 0.011 dB at ss and 125 C. With the strap and ground-return
+meets its row by 0.010 dB at ss and 125 C. With the strap and ground-return
 inductance and the coupling between the spirals added (section 5),
 isolation is still met when each port is referenced to its own ground pads
-(17.81 dB at worst), but misses the 17 dB row at every point when both
-ports are referenced to the vss pin (15.37 dB at ss and 125 C), because M2
+(17.79 dB at worst), but misses the 17 dB row at every point when both
+ports are referenced to the vss pin (15.35 dB at ss and 125 C), because M2
 then returns through the
 TopMetal1 bar between the ground pads. That miss stands in signoff/pending
 until the ground plane of the feed and ground issue replaces the bar. By
@@ -25,8 +25,8 @@ inside the band, and the sizing is to replace it.
 
 Every figure of sections 4 and 5 was measured on the project's extraction
 by ``make build``, ``signoff run signoff/spdt_ka.toml`` and ``make
-check-straps`` on a clean clone of 1770d45 on 2026-12-23 (four cores), named
-the run of 1770d45 below. The tables of ``doc/spdt_ka/`` and the three
+check-straps`` on a clean clone of 7d2d7f1 on 2026-12-24 (four cores), named
+the run of 7d2d7f1 below. The tables of ``doc/spdt_ka/`` and the three
 plots were written from that run's build by ``make datasheet``.
 
 1 Operation
@@ -99,7 +99,7 @@ row and the marker the loss row at 30 GHz.
    :width: 100%
 
    S-parameters of both states after extraction, from ``make datasheet``
-   on the run of 1770d45.
+   on the run of 7d2d7f1.
 
 4.3 Compression
 ---------------
@@ -111,7 +111,7 @@ plotted in the following figure, with the points of the bench's sweep.
    :width: 70%
 
    Compression at 30 GHz, antenna arm on, from ``make datasheet`` on the
-   run of 1770d45.
+   run of 7d2d7f1.
 
 4.4 Switching
 -------------
@@ -123,7 +123,7 @@ plotted in the following figure.
    :width: 70%
 
    Envelope of a -10 dBm carrier at 30 GHz at ``ant``, from ``make
-   datasheet`` on the run of 1770d45.
+   datasheet`` on the run of 7d2d7f1.
 
 5 Strap analysis
 ================
@@ -179,7 +179,7 @@ ground pads (179 pH drawn). The figures are given in the following table.
 With the straps, loss at 30 GHz falls slightly, because the series straps
 tune part of the capacitance at rfin, and the through-state return loss
 rises, but neither return-loss row is met. Isolation falls from 22.9 dB to
-17.8 dB at worst under own, and to 15.4 dB under vss_pin, which misses the
+17.8 dB at worst under own, and to 15.35 dB under vss_pin, which misses the
 17 dB row at every point. These misses are listed in signoff/pending.
 
 5.3 Each strap alone

@@ -5,8 +5,9 @@ spdt_ka layout: floorplan and RF straps
 The whole switch is drawn by ``abirs build designs/spdt_ka.toml`` from the
 hand-picked first sizes of the design file. The figures below were made by
 that command (``make build``) and by ``signoff run signoff/spdt_ka.toml`` on
-a clone of 1770d45 on 2026-12-23, and the figure and the capacitance report
-by ``make layout-png`` and ``make cap-report`` on another clone of it.
+a clone of 7d2d7f1 on 2026-12-24, and the figure and the capacitance report
+by ``make layout-png`` and ``make cap-report`` on a clone of 1770d45, whose
+layout is the same.
 
 .. figure:: spdt_ka_layout.png
    :width: 100%
@@ -57,10 +58,10 @@ leads leave it.
 ====== ===================== ============================== ========
 Tank   Device                Spiral (w, s, d, turns)        Model L
 ====== ===================== ============================== ========
-L1, M1 28 x 2.0 um, series   4, 2.1, 50.5 um, 3             820 pH
+L1, M1 28 x 2.0 um, series   4, 2.1, 50.5 um, 3             822 pH
 L2, M2 12 x 2.5 um, shunt    4, 2.1, 66.0 um, 2             517 pH
-L3, M3 28 x 2.0 um, series   4, 2.1, 50.5 um, 3             820 pH
-L4, M4 12 x 2.5 um, shunt    4, 2.1, 43.0 um, 4             1237 pH
+L3, M3 28 x 2.0 um, series   4, 2.1, 50.5 um, 3             822 pH
+L4, M4 12 x 2.5 um, shunt    4, 2.1, 43.0 um, 4             1235 pH
 ====== ===================== ============================== ========
 
 The shunt devices have an even finger count, so both outer diffusions are

@@ -102,8 +102,8 @@ the coupling of its two sections, and the closed-form capacitances per
 length from the two-dimensional electrostatic solve. Each fit prints its
 progress and ends with its largest error and elapsed time; copy the printed
 coefficients into `abirs/spiral_model.py` and `abirs/spiral_capacitance.py`,
-and rewrite the SPICE model (151 and 40 s on four cores for the first two,
-40 and 1 s on two cores for the last two):
+and rewrite the SPICE model (95 s on six cores and 40 s on four for the
+first two, 40 and 1 s on two cores for the last two):
 
     .venv/bin/python -m abirs.spiral_model --fit-inductance doc/spiral_inductance_fit.csv
     .venv/bin/python -m abirs.spiral_model --fit-coupling doc/spiral_coupling_fit.csv
@@ -118,7 +118,7 @@ tests, whose fit this prints (8 min):
 Pick the spiral of highest Q for an Ls under the self-resonance rule
 (at least 44 GHz with LB grounded), and compare the model with the ladder of
 the drawn winding for one spiral or for the table of `doc/method.rst`
-(2, 16 and 96 s):
+(2, 16 and 97 s):
 
     .venv/bin/python -m abirs.spiral_model --choose 1.0e-9
     .venv/bin/python -m abirs.winding_ladder --w 4 --s 2.1 --d 42.5 --turns 4 --case substrate
