@@ -125,7 +125,7 @@ def extract_cell(name: str, gds: Path, schematic: Path, scratch: Path,
     run = extract.run_kpex(source, name, schematic, scratch / f"kpex_{name}")
     text = extract.rc_netlist(run / f"{name}{extract.NETLIST_SUFFIX}",
                               name, PORTS[name], wells, SUBSTRATE_NETS[name],
-                              header, spirals, spiral_model.substrate_network)
+                              header, spirals, spiral_model.end_network)
     output.write_text(text)
     extract.write_nodes(output.with_name(f"{name}_nodes.csv"),
                         extract.report_nodes(run / f"{name}"

@@ -375,10 +375,10 @@ def rc_netlist(path: Path, cell: str, ports: list[str],
                junctions: list[tuple[str, str, float, float]],
                substrate: str, header: str,
                spirals: list[CutSpiral] = (),
-               spiral_branch=None) -> str:
+               spiral_network=None) -> str:
     """kpex's own RC netlist with the schematic's port order, the kit
     models' extracted-layout switch, the spiral models joined at their
-    lead ends with their substrate branches, and the well junctions."""
+    lead ends with their end node networks, and the well junctions."""
     if not path.is_file():
         raise ExtractionError(f"{cell}: RC netlist missing: {path}")
     try:
@@ -427,8 +427,8 @@ def rc_netlist(path: Path, cell: str, ports: list[str],
     for spiral in spirals:
         body.append(spiral.instance(substrate))
         name = spiral.label[1:] if spiral.label[0] in "Xx" else spiral.label
-        for node in spiral.ends:
-            body += spiral_branch(name, node, substrate, spiral.spiral)
+        body += spiral_network(name, tuple(spiral.ends), substrate,
+                               spiral.spiral)
     if spirals:
         check_joined(cell, body, list(spirals))
         notes.append(f"* spirals {' '.join(s.label for s in spirals)} "

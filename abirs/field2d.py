@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# field2d.py   two-dimensional electrostatic capacitance solver
+# field2d.py   two-dimensional capacitance and admittance solver
 # ----------------------------------------------------------------------------
 # Nodes sit on a rectilinear grid and the permittivity is constant in each
 # cell. The five-point stencil used here is the stiffness matrix of linear
@@ -58,10 +58,11 @@ class Shape(NamedTuple):
 
 
 class Layer(NamedTuple):
-    """Horizontal dielectric band in um; top may be math.inf."""
+    """Horizontal band in um; top may be math.inf. Conductivity in S/m."""
     bottom: float
     top: float
     permittivity: float
+    conductivity: float = 0.0
 
 
 class Block(NamedTuple):
@@ -253,6 +254,10 @@ def _check(conductors: Sequence[Conductor], layers: Sequence[Layer],
     for layer in layers:
         if not layer.top > layer.bottom:
             raise ValueError(f"dielectric layer {layer} has no thickness")
+        if not (layer.conductivity >= 0
+                and math.isfinite(layer.conductivity)):
+            raise ValueError(f"conductivity {layer.conductivity} of layer "
+                             f"{layer} is not a finite number >= 0")
     for block in blocks:
         box = block.rectangle
         if not (all(math.isfinite(value) for value in box)
@@ -270,14 +275,20 @@ def _check(conductors: Sequence[Conductor], layers: Sequence[Layer],
 
 
 def _permittivity(x: np.ndarray, y: np.ndarray, layers: Sequence[Layer],
-                  blocks: Sequence[Block], background: float) -> np.ndarray:
-    """Relative permittivity of each cell, by its centre."""
+                  blocks: Sequence[Block], background: float,
+                  omega: float = 0.0) -> np.ndarray:
+    """Relative permittivity of each cell, by its centre; with omega, the
+    complex permittivity er - j sigma / (omega e0) of lossy layers."""
     x_mid = (x[1:] + x[:-1]) / 2
     y_mid = (y[1:] + y[:-1]) / 2
-    column = np.full(y_mid.size, float(background))
+    lossy = omega > 0
+    column = np.full(y_mid.size, float(background),
+                     dtype=complex if lossy else float)
     for layer in layers:
-        column[(y_mid > layer.bottom) & (y_mid < layer.top)] = \
-            layer.permittivity
+        value = layer.permittivity
+        if lossy:
+            value = value - 1j * layer.conductivity / (omega * EPSILON_0)
+        column[(y_mid > layer.bottom) & (y_mid < layer.top)] = value
     cells = np.repeat(column[None, :], x_mid.size, axis=0)
     for block in blocks:
         box = block.rectangle
@@ -291,7 +302,7 @@ def _laplacian(x: np.ndarray, y: np.ndarray, cells: np.ndarray):
     """Stiffness matrix in F/m per volt squared, nodes numbered i * ny + j."""
     nx, ny = x.size, y.size
     dx, dy = np.diff(x), np.diff(y)
-    padded = np.zeros((nx + 1, ny + 1))
+    padded = np.zeros((nx + 1, ny + 1), dtype=cells.dtype)
     padded[1:-1, 1:-1] = cells
     dx_padded = np.concatenate([[0.0], dx, [0.0]])
     dy_padded = np.concatenate([[0.0], dy, [0.0]])
@@ -356,20 +367,51 @@ def maxwell(conductors: Sequence[Conductor], layers: Sequence[Layer] = (),
     """Maxwell capacitance matrix in F/m of the listed conductors.
 
     Sizes in um. Bands and blocks set the relative permittivity, with
-    background elsewhere. With ground, a grounded plane lies at y = 0 and
-    the domain is y >= 0. The far boundary is grounded as well, so without
-    a ground plane only charge-neutral excitations (such as the odd mode of
-    a pair) are independent of it.
+    background elsewhere; conductivities of the bands are not used. With
+    ground, a grounded plane lies at y = 0 and the domain is y >= 0. The far
+    boundary is grounded as well, so without a ground plane only
+    charge-neutral excitations (such as the odd mode of a pair) are
+    independent of it.
     """
     conductors = list(conductors)
     _check(conductors, layers, blocks, background, ground)
     x, y = build_grid(conductors, layers, blocks, ground)
     cells = _permittivity(x, y, layers, blocks, background)
+    return _solve(x, y, cells, conductors, ground)
+
+
+def admittance(conductors: Sequence[Conductor], frequency: float,
+               layers: Sequence[Layer] = (), blocks: Sequence[Block] = (),
+               background: float = 1.0, ground: bool = False
+               ) -> tuple[np.ndarray, np.ndarray]:
+    """C and G matrices in F/m and S/m of the listed conductors.
+
+    As maxwell, with each band of the given conductivity. The complex
+    admittance per length at frequency (Hz) is G + j omega C. Bands
+    without loss give maxwell's matrix for C and zeros for G.
+    """
+    if not (frequency > 0 and math.isfinite(frequency)):
+        raise ValueError(f"frequency must be positive, got {frequency}")
+    conductors = list(conductors)
+    _check(conductors, layers, blocks, background, ground)
+    if not any(layer.conductivity > 0 for layer in layers):
+        matrix = maxwell(conductors, layers, blocks, background, ground)
+        return matrix, np.zeros_like(matrix)
+    omega = 2 * math.pi * frequency
+    x, y = build_grid(conductors, layers, blocks, ground)
+    cells = _permittivity(x, y, layers, blocks, background, omega)
+    matrix = _solve(x, y, cells, conductors, ground)
+    return matrix.real, -omega * matrix.imag
+
+
+def _solve(x: np.ndarray, y: np.ndarray, cells: np.ndarray,
+           conductors: list[Conductor], ground: bool) -> np.ndarray:
+    """Charge matrix of the conductors for the given cells."""
     stiffness = _laplacian(x, y, cells)
     labels = _labels(x, y, conductors, ground)
 
     count = len(conductors)
-    potentials = np.zeros((labels.size, count))
+    potentials = np.zeros((labels.size, count), dtype=cells.dtype)
     for index in range(count):
         potentials[labels == index, index] = 1.0
     free = np.flatnonzero(labels == -2)

@@ -70,6 +70,67 @@ SECTION_COUPLING = (
     ( 0.8353,  1.4144, -16.7652),
 )
 
+# The silicon under the spiral is two surface nodes, one shared by the end
+# sections and one under the middle (section 1.4 of the method). Their six
+# elements at 27 C and 33 GHz are monomials of one turn count in the same
+# sizes as Ls, G in mS and C in fF, fitted minimax to the lossy solve of a
+# cut across the spiral (python -m abirs.spiral_substrate).
+
+SUBSTRATE = {
+    "g_lateral": {
+        1: (0.00580636,  1.12529,  0.08193, -0.40953,  0.00000),
+        2: (0.0164775, -0.49376,  0.22616,  1.45545, -0.32130),
+        3: (0.0247475, -0.26269,  0.26613,  1.23511, -0.35065),
+        4: (0.0384272, -0.35154,  0.28819,  1.30906, -0.35445),
+        5: (0.0475979, -0.26290,  0.29251,  1.22719, -0.36092),
+    },
+    "c_lateral": {
+        1: (0.14666,  1.08804,  0.16335, -0.29045,  0.00000),
+        2: (0.419538, -0.40072,  0.29304,  1.37167, -0.27418),
+        3: (0.685293, -0.31412,  0.33126,  1.27467, -0.29326),
+        4: (1.04021, -0.37896,  0.34447,  1.33103, -0.29908),
+        5: (1.31349, -0.29898,  0.35106,  1.25200, -0.30423),
+    },
+    "g_end": {
+        1: (0.000418121, -0.08155,  0.00278,  1.57187,  0.00000),
+        2: (0.000927888,  2.66658,  0.01905, -1.49071, -0.00780),
+        3: (0.00116009,  2.35313,  0.02891, -1.21282, -0.02378),
+        4: (0.00131755,  2.11323,  0.03462, -0.98993, -0.02825),
+        5: (0.00149035,  1.89206,  0.04571, -0.78638, -0.02489),
+    },
+    "c_end": {
+        1: (0.0231357, -0.06311,  0.00152,  1.55168,  0.00000),
+        2: (0.0312698,  2.59605,  0.01291, -1.34664,  0.02590),
+        3: (0.0334817,  2.35761,  0.02065, -1.11693,  0.00956),
+        4: (0.0378218,  2.10199,  0.03599, -0.88186,  0.00548),
+        5: (0.0400909,  1.96746,  0.04060, -0.75359,  0.00389),
+    },
+    "g_middle": {
+        1: (0.000909393,  0.01595,  0.04695,  1.13729,  0.00000),
+        2: (0.00084152, -4.20387,  0.14213,  5.36291,  0.14488),
+        3: (0.000657415, -6.09177,  0.22511,  7.30845,  0.31416),
+        4: (0.000375283, -7.87989,  0.31937,  9.23527,  0.50057),
+        5: (0.000203817, -9.82974,  0.46519,  11.33957,  0.71165),
+    },
+    "c_middle": {
+        1: (0.0422219, -0.01039,  0.11202,  1.14139,  0.00000),
+        2: (0.0347261, -1.76772,  0.10768,  2.95763,  0.07591),
+        3: (0.0280008, -2.31234,  0.10816,  3.56048,  0.13042),
+        4: (0.0221553, -2.65607,  0.11740,  3.96478,  0.17003),
+        5: (0.0170539, -2.94132,  0.13231,  4.31491,  0.20596),
+    },
+}
+SUBSTRATE_UNIT = {"g": 1e-3, "c": 1e-15}
+
+# Lattice-limited hole mobility goes as T^-2.2, so the silicon's resistance
+# rises as (T / 300.15 K)^2.2. The model carries that as the second-order
+# resistor law of SPICE about 27 C, within 0.4 % from -40 to 125 C.
+
+MOBILITY_EXPONENT = 2.2
+SILICON_TC1 = MOBILITY_EXPONENT / (stack.NOMINAL_TEMPERATURE + 273.15)
+SILICON_TC2 = (MOBILITY_EXPONENT * (MOBILITY_EXPONENT - 1) / 2
+               / (stack.NOMINAL_TEMPERATURE + 273.15) ** 2)
+
 FIT_RANGE = {"w": (2.1, 10.0), "s": (2.1, 5.0), "d": (15.0, 120.0),
              "turns": (1, MAX_TURNS)}
 FIT_GRID = {"w": (2.1, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0),
@@ -79,7 +140,6 @@ FIT_GRID = {"w": (2.1, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0),
 
 PICO = 1e-12
 TAN = math.sqrt(2) - 1
-FOOTPRINT = 2 * TAN                 # octagon area over flat-to-flat squared
 THICKNESS = {"TopMetal2": stack.TM2_THICKNESS * 1e6,
              "TopMetal1": stack.TM1_THICKNESS * 1e6}
 
@@ -294,8 +354,8 @@ def fit_grid() -> list[Spiral]:
     return grid
 
 
-def bounded_minimax(errors, slopes, start: np.ndarray,
-                    label: str) -> np.ndarray:
+def bounded_minimax(errors, slopes, start: np.ndarray, label: str,
+                    tolerance: float = 1e-15) -> np.ndarray:
     """Parameters that make the largest of the errors least, from start.
 
     Nelder-Mead on the largest error stalls short of the optimum at a
@@ -318,7 +378,7 @@ def bounded_minimax(errors, slopes, start: np.ndarray,
                     np.append(start, np.max(np.abs(errors(start)))),
                     jac=lambda z: np.eye(z.size)[-1], method="SLSQP",
                     constraints=[bounds],
-                    options={"maxiter": 200, "ftol": 1e-15})
+                    options={"maxiter": 200, "ftol": tolerance})
     if not best.success:
         raise ValueError(f"{label} did not converge: {best.message}")
     return best.x[:-1]
@@ -679,7 +739,8 @@ SECTIONS = 2
 
 
 class Elements(NamedTuple):
-    """Element values at 27 C; capacitances in farads."""
+    """Element values at 27 C; capacitances in farads, conductances in
+    siemens."""
     ls: float               # whole spiral, low frequency
     l_section: float        # each section, main inductor
     k_section: float
@@ -687,12 +748,14 @@ class Elements(NamedTuple):
     vias: float
     c_section: float        # LA-M and M-LB each
     c_across: float         # LA-LB
-    cox_end: float
-    csi_end: float
-    rsi_end: float
-    cox_middle: float
-    csi_middle: float
-    rsi_middle: float
+    cox_end: float          # LA and LB each, to the end node's silicon
+    cox_middle: float       # M to the middle node
+    g_lateral: float        # each lead's silicon to the end node
+    c_lateral: float
+    g_end: float            # end node to SUB
+    c_end: float
+    g_middle: float         # middle node to SUB
+    c_middle: float
 
     @property
     def cs(self) -> float:
@@ -803,12 +866,23 @@ def _turn_couplings(spiral: Spiral, values: dict[str, float]
     return section, across + leads, single + leads
 
 
-def silicon(spiral: Spiral) -> tuple[float, float]:
-    """Csi and Rsi of the whole footprint (Yue and Wong): a disk of the
-    octagon's area on a half space of the substrate's resistivity."""
-    radius = spiral.outer_diameter * 1e-6 * math.sqrt(FOOTPRINT / math.pi)
-    return (4 * stack.EPSILON_0 * stack.SILICON_PERMITTIVITY * radius,
-            stack.SUBSTRATE_RESISTIVITY / (4 * radius))
+def surface_network(spiral: Spiral) -> dict[str, float]:
+    """The six silicon elements of SUBSTRATE at 27 C, in S and F."""
+    _checked(spiral)
+    sizes = (spiral.outer_diameter, spiral.w,
+             (spiral.outer_diameter + spiral.d) / 2, spiral.s)
+    values = {}
+    for name, fits in SUBSTRATE.items():
+        beta, *powers = fits[spiral.turns]
+        values[name] = beta * SUBSTRATE_UNIT[name[0]] * math.prod(
+            size ** power for size, power in zip(sizes, powers))
+    return values
+
+
+def silicon_conductance(temperature: float) -> float:
+    """Silicon conductance at temperature over that at 27 C."""
+    rise = temperature - stack.NOMINAL_TEMPERATURE
+    return 1 / (1 + SILICON_TC1 * rise + SILICON_TC2 * rise ** 2)
 
 
 def elements(spiral: Spiral, sections: int = SECTIONS) -> Elements:
@@ -823,63 +897,77 @@ def elements(spiral: Spiral, sections: int = SECTIONS) -> Elements:
     end, ground = _ground_weights(spiral, values)
     lead = values["lead"] * lead_length_inside(spiral) * 1e-6
     section, across, single = _turn_couplings(spiral, values)
+    network = surface_network(spiral)
+    g_end, c_end = network["g_end"], network["c_end"]
+
+    # one section has no middle node, so its silicon joins the end node
     if sections == 1:
         end, section, across = ground / 2, 0.0, single
-    middle = ground - 2 * end
-    csi, rsi = silicon(spiral)
-    whole = ground + 2 * lead
+        g_end += network["g_middle"]
+        c_end += network["c_middle"]
     return Elements(
         ls=ls, l_section=main / (2 * (1 + k)), k_section=k, series=series,
         vias=vias(spiral),
         c_section=section, c_across=across,
-        cox_end=end + lead, csi_end=csi * (end + lead) / whole,
-        rsi_end=rsi * whole / (end + lead),
-        cox_middle=middle, csi_middle=csi * middle / whole,
-        rsi_middle=rsi * whole / middle if middle > 0 else math.inf)
+        cox_end=end + lead, cox_middle=ground - 2 * end,
+        g_lateral=network["g_lateral"], c_lateral=network["c_lateral"],
+        g_end=g_end, c_end=c_end,
+        g_middle=network["g_middle"], c_middle=network["c_middle"])
 
 
-def end_branch(spiral: Spiral) -> tuple[float, float, float]:
-    """Cox, Csi and Rsi of the substrate branch at each lead, the branch
-    that postsim = 1 drops and the extraction writes."""
-    e = elements(spiral)
-    return e.cox_end, e.csi_end, e.rsi_end
+def end_network(name: str, ends: tuple[str, str], substrate: str,
+                spiral: Spiral) -> list[str]:
+    """SPICE lines of the end node's network for an extraction: the two
+    oxide capacitances, each lead's silicon to the end node and the end
+    node's path to SUB, the network that postsim = 1 drops whole.
 
-
-def substrate_network(name: str, terminal: str, substrate: str,
-                      spiral: Spiral) -> list[str]:
-    """SPICE lines of one lead's substrate branch for an extraction.
-
-    Cox runs from the lead to an inner node, and Rsi and Csi from there to
-    the substrate, exactly as in the model, whose branch postsim = 1 drops.
-    The series form is needed because signoff reads a resistor between two
-    nets as wiring, which would join the lead to the substrate.
+    Cox runs from each lead end to an inner node, so signoff, which reads
+    a resistor between two nets as wiring, never joins a lead to SUB.
     """
-    cox, csi, rsi = end_branch(spiral)
-    node = f"{name}_{terminal}_sub"
-    return [f"CX{name}_{terminal} {terminal} {node} {cox:.6g}",
-            f"RX{name}_{terminal} {node} {substrate} {rsi:.6g}",
-            f"CY{name}_{terminal} {node} {substrate} {csi:.6g}"]
+    e = elements(spiral)
+    node = f"{name}_sub_end"
+    law = f"tc1={SILICON_TC1:.6g} tc2={SILICON_TC2:.6g}"
+    lines = []
+    for tag, terminal in zip("AB", ends):
+        inner = f"{name}_sub_{tag.lower()}"
+        lines += [f"CX{name}_{tag} {terminal} {inner} {e.cox_end:.6g}",
+                  f"RL{name}_{tag} {inner} {node} {1 / e.g_lateral:.6g} "
+                  f"{law}",
+                  f"CL{name}_{tag} {inner} {node} {e.c_lateral:.6g}"]
+    return lines + [f"RE{name} {node} {substrate} {1 / e.g_end:.6g} {law}",
+                    f"CE{name} {node} {substrate} {e.c_end:.6g}"]
 
 # ----------------------------------------------------------------------------
 # Two-port
 # ----------------------------------------------------------------------------
 
 
-def _branch(cox: float, csi: float, rsi: float, omega: float) -> complex:
-    if cox == 0:
-        return 0j
-    return 1 / (1 / (1j * omega * cox) + 1 / (1 / rsi + 1j * omega * csi))
-
-
 def node_admittance(spiral: Spiral, frequency: float,
                     temperature: float = stack.NOMINAL_TEMPERATURE,
-                    sections: int = SECTIONS) -> np.ndarray:
+                    sections: int = SECTIONS,
+                    surface_grounded: bool = False) -> np.ndarray:
     """Admittance matrix of LA, M and LB with SUB as the reference."""
-    return _admittance(elements(spiral, sections), frequency, temperature)
+    return _admittance(elements(spiral, sections), frequency, temperature,
+                       surface_grounded)
 
 
-def _admittance(e: Elements, frequency: float,
-                temperature: float) -> np.ndarray:
+# nodes of the full network; the last four are eliminated
+LA, MID, LB, SILICON_A, SILICON_B, END, MIDDLE = range(7)
+
+
+def _stamp(matrix: np.ndarray, i: int, j: int | None, y: complex) -> None:
+    matrix[i, i] += y
+    if j is not None:
+        matrix[j, j] += y
+        matrix[i, j] -= y
+        matrix[j, i] -= y
+
+
+SHORT = 1e9    # S, ties a silicon node to SUB
+
+
+def _admittance(e: Elements, frequency: float, temperature: float,
+                surface_grounded: bool = False) -> np.ndarray:
     omega = 2 * math.pi * frequency
     resistive = (skin_ladder.impedance(e.series, frequency, temperature)
                  + e.vias) / 2
@@ -887,19 +975,48 @@ def _admittance(e: Elements, frequency: float,
     mutual = 1j * omega * e.k_section * e.l_section
     branches = np.linalg.inv(np.array([[self_term, mutual],
                                        [mutual, self_term]]))
-    incidence = np.array([[1, -1, 0], [0, 1, -1]])
+    incidence = np.zeros((2, 7))
+    incidence[0, [LA, MID]] = 1, -1
+    incidence[1, [MID, LB]] = 1, -1
     matrix = incidence.T @ branches @ incidence
-    for (i, j), c in (((0, 1), e.c_section), ((1, 2), e.c_section),
-                      ((0, 2), e.c_across)):
-        y = 1j * omega * c
-        matrix[i, i] += y
-        matrix[j, j] += y
-        matrix[i, j] -= y
-        matrix[j, i] -= y
-    matrix[0, 0] += _branch(e.cox_end, e.csi_end, e.rsi_end, omega)
-    matrix[2, 2] += _branch(e.cox_end, e.csi_end, e.rsi_end, omega)
-    matrix[1, 1] += _branch(e.cox_middle, e.csi_middle, e.rsi_middle, omega)
-    return matrix
+    for i, j, c in ((LA, MID, e.c_section), (MID, LB, e.c_section),
+                    (LA, LB, e.c_across)):
+        _stamp(matrix, i, j, 1j * omega * c)
+
+    # silicon, with its conductances at the temperature
+    scale = silicon_conductance(temperature)
+    lateral = scale * e.g_lateral + 1j * omega * e.c_lateral
+    for lead, silicon in ((LA, SILICON_A), (LB, SILICON_B)):
+        _stamp(matrix, lead, silicon, 1j * omega * e.cox_end)
+        _stamp(matrix, silicon, END, lateral)
+    _stamp(matrix, END, None, scale * e.g_end + 1j * omega * e.c_end)
+    _stamp(matrix, MID, MIDDLE, 1j * omega * e.cox_middle)
+    _stamp(matrix, MIDDLE, None,
+           scale * e.g_middle + 1j * omega * e.c_middle)
+    if surface_grounded:
+        for node in (SILICON_A, SILICON_B, END, MIDDLE):
+            _stamp(matrix, node, None, SHORT)
+
+    # eliminate the silicon nodes
+    kept, inner = [LA, MID, LB], [SILICON_A, SILICON_B, END, MIDDLE]
+    return (matrix[np.ix_(kept, kept)] - matrix[np.ix_(kept, inner)]
+            @ np.linalg.solve(matrix[np.ix_(inner, inner)],
+                              matrix[np.ix_(inner, kept)]))
+
+
+def lead_branch(spiral: Spiral, frequency: float,
+                temperature: float = stack.NOMINAL_TEMPERATURE) -> complex:
+    """Admittance of the one-section substrate network seen from LA with
+    LB and SUB grounded: Cox_A in series with the silicon, which meets
+    the end node's path to SUB in parallel with the way to LB."""
+    e = elements(spiral, sections=1)
+    omega = 2 * math.pi * frequency
+    scale = silicon_conductance(temperature)
+    lateral = scale * e.g_lateral + 1j * omega * e.c_lateral
+    oxide = 1j * omega * e.cox_end
+    to_lb = 1 / (1 / lateral + 1 / oxide)
+    node = scale * e.g_end + 1j * omega * e.c_end + to_lb
+    return 1 / (1 / oxide + 1 / lateral + 1 / node)
 
 
 def _input(matrix: np.ndarray, grounded: bool) -> complex:
@@ -937,16 +1054,18 @@ RESONANCE_SCAN = (1e9, 400e9, 300)      # Hz, start, stop, points
 
 
 def self_resonance(spiral: Spiral, sections: int = SECTIONS,
-                   grounded: bool = True) -> float:
-    """First zero of Im(Z) from above, LB grounded or across the leads."""
+                   grounded: bool = True,
+                   surface_grounded: bool = False) -> float:
+    """First zero of Im(Z) from above, LB grounded or across the leads,
+    with the silicon's nodes as the model has them or all tied to SUB."""
     from scipy.optimize import brentq
 
     e = elements(spiral, sections)
     low, high, points = RESONANCE_SCAN
 
     def reactance(f):
-        return _input(_admittance(e, f, stack.NOMINAL_TEMPERATURE),
-                      grounded).imag
+        return _input(_admittance(e, f, stack.NOMINAL_TEMPERATURE,
+                                  surface_grounded), grounded).imag
 
     frequencies = np.geomspace(low, high, points)
     previous = reactance(frequencies[0])
@@ -986,9 +1105,11 @@ def rule_line(label: str, spiral: Spiral,
               band_top: float = BAND_TOP) -> str:
     """Build report line of one spiral with its self-resonance."""
     resonance = self_resonance(spiral)
+    bound = self_resonance(spiral, surface_grounded=True)
     line = (f"{label}: w {spiral.w:g} s {spiral.s:g} d {spiral.d:g} "
             f"n {spiral.turns}, Ls {series_inductance(spiral) * 1e12:.0f} "
-            f"pH, self-resonance {resonance / 1e9:.1f} GHz with LB grounded")
+            f"pH, self-resonance {resonance / 1e9:.1f} GHz with LB grounded "
+            f"({bound / 1e9:.1f} GHz with the surface nodes grounded)")
     if resonance < least_resonance(band_top):
         line += (f", under the rule's {least_resonance(band_top) / 1e9:.1f}"
                  " GHz (listed until the sizing replaces it)")
@@ -1048,15 +1169,15 @@ def q_equation2(spiral: Spiral, frequency: float = DESIGN_FREQUENCY,
     """Equation 2 of the switch paper with LB grounded, on one section.
 
     Rs and Ls are the ladder's series values at the frequency and Rp and
-    Cp the parallel form of the lead's substrate branch, so the result is
-    the exact Q of the model with sections = 1.
+    Cp the parallel form of the substrate network seen from LA, so the
+    result is the exact Q of the model with sections = 1.
     """
     e = elements(spiral, sections=1)
     omega = 2 * math.pi * frequency
     series = (ladder_impedance(spiral, frequency, temperature)
               + 1j * omega * 2 * e.l_section * (1 + e.k_section))
     rs, ls = series.real, series.imag / omega
-    branch = _branch(e.cox_end, e.csi_end, e.rsi_end, omega)
+    branch = lead_branch(spiral, frequency, temperature)
     rp, cp = 1 / branch.real, branch.imag / omega
     ratio = omega * ls / rs
     capacitance = e.c_across + cp
@@ -1195,6 +1316,14 @@ def _inductance_text(turns: int) -> str:
         for size, power in zip(sizes, powers))
 
 
+def _substrate_text(name: str, turns: int) -> str:
+    beta, *powers = SUBSTRATE[name][turns]
+    sizes = ("dsize", "wsize", "asize", "ssize")
+    return f"{_number(beta * SUBSTRATE_UNIT[name[0]])}" + "".join(
+        f"*pow({size}, {_number(power)})"
+        for size, power in zip(sizes, powers))
+
+
 def _by_turns(text) -> str:
     # nr_r outside the fitted turn counts ends in 1/0, which stops ngspice
     branches = [f"nr_r == {n} ? ({text(n)}) :"
@@ -1256,12 +1385,22 @@ BODY = """\
 .param gx     = {{sections == 1 ? gall/2 : gend}}
 .param cxend  = {{gx + clead*lin}}
 .param cxmid  = {{gall - 2*gx}}
-.param whole  = {{gall + 2*clead*lin}}
-.param radius = {{dout*sqrt({footprint}/{pi})}}
-.param csitot = {{4*{epsilon}*{epssi}*radius}}
-.param rsitot = {{{rhosub}/(4*radius)}}
-* postsim=1 opens Cox of the two end branches through a zero capacitance,
-* because the extraction writes those branches itself.
+* silicon, two surface nodes
+.param dsize  = {{dout/1e-6}}
+.param wsize  = {{w/1e-6}}
+.param asize  = {{(dout + d)/2e-6}}
+.param ssize  = {{s/1e-6}}
+.param gsl    = {{{g_lateral}}}
+.param csl    = {{{c_lateral}}}
+.param gse    = {{{g_end}}}
+.param cse    = {{{c_end}}}
+.param gsm    = {{{g_middle}}}
+.param csm    = {{{c_middle}}}
+.param gsx    = {{sections == 1 ? gse + gsm : gse}}
+.param csx    = {{sections == 1 ? cse + csm : cse}}
+* postsim=1 opens both Cox of the end node through a zero capacitance, so
+* the end node's network hangs from SUB alone, because the extraction
+* writes that network itself.
 .param keep   = {{postsim > 0 ? 0 : 1}}
 * section LA to mid
 LS1 LA a1  {{lsec}}
@@ -1276,16 +1415,19 @@ KS  LS1 LS2 {{ksec}}
 CAM LA mid {{sections == 1 ? 0 : csec}}
 CMB mid LB {{sections == 1 ? 0 : csec}}
 CAB LA LB  {{sections == 1 ? cone : cacr}}
-* substrate
+* end node
 CXA LA xa  {{cxend*keep}}
-RXA xa SUB {{rsitot*whole/cxend}}
-CYA xa SUB {{csitot*cxend/whole}}
+RLA xa se  {{1/gsl}} tc1={silicon_tc1} tc2={silicon_tc2}
+CLA xa se  {{csl}}
 CXB LB xb  {{cxend*keep}}
-RXB xb SUB {{rsitot*whole/cxend}}
-CYB xb SUB {{csitot*cxend/whole}}
+RLB xb se  {{1/gsl}} tc1={silicon_tc1} tc2={silicon_tc2}
+CLB xb se  {{csl}}
+RSE se SUB {{1/gsx}} tc1={silicon_tc1} tc2={silicon_tc2}
+CSE se SUB {{csx}}
+* middle node
 CXM mid xm {{cxmid}}
-RXM xm SUB {{sections == 1 ? rsitot : rsitot*whole/cxmid}}
-CYM xm SUB {{csitot*cxmid/whole}}
+RSM xm SUB {{1/gsm}} tc1={silicon_tc1} tc2={silicon_tc2}
+CSM xm SUB {{csm}}
 .ends {name}
 """
 
@@ -1313,11 +1455,8 @@ def spice_library() -> str:
     via_room, via_pitch = via_spacing()
     values = {
         "pi": _number(math.pi),
-        "footprint": _number(FOOTPRINT),
         "margin": _number(CROSSOVER_MARGIN * 1e-6),
         "mu0": _number(stack.MU_0),
-        "epsilon": _number(stack.EPSILON_0),
-        "epssi": _number(stack.SILICON_PERMITTIVITY),
         "rho2": _number(stack.tm2_resistivity()),
         "rho1": _number(stack.tm1_resistivity()),
         "tm1": _number(stack.TM1_THICKNESS),
@@ -1338,7 +1477,10 @@ def spice_library() -> str:
         "via_room": _number(via_room / 1e6),
         "via_pitch": _number(via_pitch / 1e6),
         "rvia": _number(stack.TOPVIA2_RESISTANCE),
-        "rhosub": _number(stack.SUBSTRATE_RESISTIVITY),
+        "silicon_tc1": _number(SILICON_TC1),
+        "silicon_tc2": _number(SILICON_TC2),
+        **{name: _by_turns(lambda n, name=name: _substrate_text(name, n))
+           for name in SUBSTRATE},
         "inductance": _by_turns(_inductance_text),
         "coupling": _by_turns(_coupling_text),
         "c_coupling": spiral_capacitance.spice_coupling(),

@@ -39,6 +39,8 @@ SPOT_STEP_HZ       = 1e3        # between the points of a spot run
 HOLD_OHM           = 1e12       # LB to ground across the leads, DC only
 
 CASES = ("surface", "substrate")
+SILICON = ("g_lateral", "c_lateral", "g_end", "c_end", "g_middle",
+           "c_middle")
 DRIVES = ("grounded", "across")
 
 
@@ -57,8 +59,9 @@ class Ladder:
     """Element values of a ladder, bar i running from node i to node i + 1.
 
     Node 0 is LA and the last node LB. couplings holds (node, node, F).
-    The silicon values are those of the whole footprint, and are only
-    needed by the substrate case.
+    surface holds the model's six silicon elements at 27 C
+    (spiral_model.surface_network, S and F), which only the substrate
+    case needs.
     """
     label: str
     bars: list[LadderBar]
@@ -66,8 +69,7 @@ class Ladder:
     resistance: np.ndarray
     ground: np.ndarray
     couplings: list[tuple[int, int, float]] = field(default_factory=list)
-    silicon_capacitance: float | None = None
-    silicon_resistance: float | None = None
+    surface: dict[str, float] | None = None
     skin: np.ndarray | None = None      # per bar R1, L1, R2, L2
 
     @property
@@ -380,7 +382,7 @@ def build(spiral: Spiral) -> Ladder:
     validate(spiral)
     bars = ladder_bars(spiral)
     ground, couplings = node_capacitances(spiral, bars)
-    csi, rsi = spiral_model.silicon(spiral)
+    surface = spiral_model.surface_network(spiral)
     label = (f"spiral w={spiral.w:g} s={spiral.s:g} d={spiral.d:g} "
              f"n={spiral.turns}")
     resistance, skin = bar_resistances(spiral, bars)
@@ -391,8 +393,7 @@ def build(spiral: Spiral) -> Ladder:
     inductance = inductance_matrix(bars)
     inductance *= 1 - (skin[:, 1] + skin[:, 3]).sum() / inductance.sum()
     return Ladder(label, bars, inductance, resistance, ground, couplings,
-                  silicon_capacitance=csi, silicon_resistance=rsi,
-                  skin=skin)
+                  surface=surface, skin=skin)
 
 
 def _node(ladder: Ladder, index: int) -> str:
@@ -403,17 +404,57 @@ def _node(ladder: Ladder, index: int) -> str:
     return f"n{index}"
 
 
+def silicon(ladder: Ladder) -> dict[str, float]:
+    """The six silicon elements of the substrate case, checked."""
+    if ladder.surface is None:
+        raise LadderError(f"{ladder.label}: no silicon values for the "
+                          f"substrate case")
+    missing = [name for name in SILICON if name not in ladder.surface]
+    if missing:
+        raise LadderError(f"{ladder.label}: silicon values lack "
+                          f"{', '.join(missing)}")
+    values = {}
+    for name in SILICON:
+        try:
+            value = float(ladder.surface[name])
+        except (TypeError, ValueError):
+            value = math.nan
+        # the conductances are written as resistances
+        if not (math.isfinite(value) and value > 0
+                and math.isfinite(1 / value)):
+            raise LadderError(f"{ladder.label}: silicon {name} is "
+                              f"{ladder.surface[name]!r}, not a positive "
+                              f"finite number")
+        values[name] = value
+    return values
+
+
+def lead_shares(ladder: Ladder) -> np.ndarray:
+    """Signed share of each node's capacitance to ground that goes to the
+    silicon of its lead, negative on LA's half of the path.
+
+    The share is 2 |u| / P of the linear shape functions, u being the
+    node's offset from the middle of the ladder path and P its length.
+    """
+    lengths = np.array([item.bar.length for item in ladder.bars])
+    position = np.concatenate([[0.0], np.cumsum(lengths)])
+    total = position[-1]
+    if not (math.isfinite(total) and total > 0):
+        raise LadderError(f"{ladder.label}: ladder path of {total} um")
+    return 2 * (position - total / 2) / total
+
+
 def element_lines(ladder: Ladder, case: str) -> list[str]:
     """SPICE lines of the ladder between LA, LB and ground (node 0).
 
     In the surface case every capacitance to ground ends on node 0, the
-    silicon surface. In the substrate case each node's capacitance to
-    ground ends on its own silicon node, which is tied to node 0 by the
-    substrate resistance and capacitance of the node's share of the
-    footprint. The share is the node's part of the total capacitance to
-    ground, so the silicon resistances in parallel and the silicon
-    capacitances in sum give those of the whole footprint
-    (spiral_model.silicon).
+    silicon surface. The substrate case has the silicon network of the
+    spiral model. Each node's capacitance to ground C is shared by the
+    linear shape functions: a C goes to the silicon node of its lead (sa
+    on LA's half of the path, sb on LB's) and (1 - a) C to the middle
+    silicon node sm (lead_shares). sa and sb reach the end node se
+    through the lateral conductance and capacitance, se reaches ground
+    through g_end and c_end, and sm through g_middle and c_middle.
     """
     if case not in CASES:
         raise LadderError(f"unknown case {case!r}, not one of "
@@ -478,24 +519,32 @@ def element_lines(ladder: Ladder, case: str) -> list[str]:
             lines.append(f"K{i}_{j} L{i} L{j} {factor:.9g}")
 
     lines.append("* capacitance to ground")
-    total = ladder.ground.sum()
-    if case == "substrate" and (ladder.silicon_capacitance is None
-                                or ladder.silicon_resistance is None):
-        raise LadderError(f"{ladder.label}: no silicon values for the "
-                          f"substrate case")
-    for index, value in enumerate(ladder.ground):
-        if value <= 0:
-            continue
-        node = _node(ladder, index)
-        if case == "surface":
-            lines.append(f"CG{index} {node} 0 {value:.9g}")
-            continue
-        share = value / total
-        lines += [f"CG{index} {node} s{index} {value:.9g}",
-                  f"RS{index} s{index} 0 "
-                  f"{ladder.silicon_resistance / share:.9g}",
-                  f"CS{index} s{index} 0 "
-                  f"{ladder.silicon_capacitance * share:.9g}"]
+    if case == "surface":
+        for index, value in enumerate(ladder.ground):
+            if value > 0:
+                lines.append(f"CG{index} {_node(ladder, index)} 0 "
+                             f"{value:.9g}")
+    else:
+        values = silicon(ladder)
+        for index, (value, share) in enumerate(zip(ladder.ground,
+                                                   lead_shares(ladder))):
+            node = _node(ladder, index)
+            lead = abs(share) * value
+            if lead > 0:
+                side = "sa" if share < 0 else "sb"
+                lines.append(f"CE{index} {node} {side} {lead:.9g}")
+            if value - lead > 0:
+                lines.append(f"CM{index} {node} sm {value - lead:.9g}")
+
+        lines += ["* silicon",
+                  f"RLA sa se {1 / values['g_lateral']:.9g}",
+                  f"CLA sa se {values['c_lateral']:.9g}",
+                  f"RLB sb se {1 / values['g_lateral']:.9g}",
+                  f"CLB sb se {values['c_lateral']:.9g}",
+                  f"RSE se 0 {1 / values['g_end']:.9g}",
+                  f"CSE se 0 {values['c_end']:.9g}",
+                  f"RSM sm 0 {1 / values['g_middle']:.9g}",
+                  f"CSM sm 0 {values['c_middle']:.9g}"]
 
     lines.append("* capacitance between nodes")
     for index, (a, b, value) in enumerate(ladder.couplings):

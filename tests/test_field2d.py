@@ -199,6 +199,83 @@ def test_bad_bundle(arguments, message):
         field2d.bundle(*arguments)
 
 # ----------------------------------------------------------------------------
+# Lossy layers
+# ----------------------------------------------------------------------------
+# A plate over two lossy layers is two admittances in series per area
+# (Maxwell-Wagner). The difference of two plate widths cancels the fringe
+# at the plate edges.
+
+TWO_LAYERS = {
+    "silicon": (Layer(0.0, 1.0, 11.9, 2.0), Layer(1.0, 2.0, 11.9, 5.0)),
+    "oxide on silicon": (Layer(0.0, 4.0, 11.9, 15.0),
+                         Layer(4.0, 5.0, 4.1, 0.0)),
+}
+
+
+def maxwell_wagner(layers, frequency: float) -> complex:
+    omega = 2 * math.pi * frequency
+    impedance = sum((layer.top - layer.bottom) * 1e-6
+                    / (layer.conductivity
+                       + 1j * omega * EPSILON_0 * layer.permittivity)
+                    for layer in layers)
+    return 1 / impedance
+
+
+@pytest.mark.parametrize("frequency", [1e9, 10e9, 40e9])
+@pytest.mark.parametrize("case", sorted(TWO_LAYERS))
+def test_plate_over_two_lossy_layers(case, frequency):
+    layers = TWO_LAYERS[case]
+    top = layers[-1].top
+    narrow, wide = (field2d.admittance(
+        [Rectangle(-width / 2, width / 2, top, top)], frequency, layers,
+        ground=True) for width in (40.0, 80.0))
+    capacitance = (wide[0][0, 0] - narrow[0][0, 0]) / 40e-6
+    conductance = (wide[1][0, 0] - narrow[1][0, 0]) / 40e-6
+    expected = maxwell_wagner(layers, frequency)
+    assert capacitance == pytest.approx(
+        expected.imag / (2 * math.pi * frequency), rel=0.01)
+    assert conductance == pytest.approx(expected.real, rel=0.01)
+
+
+def test_lossless_solve_unchanged():
+    # the bundle as the solver gave it before the lossy solve was added
+    before = [[1.3619969312801044e-10, -8.651075316744442e-11,
+               -3.6236472392993e-12],
+              [-8.651075316744442e-11, 1.9667651379685292e-10,
+               -8.65107531674438e-11],
+              [-3.6236472392993e-12, -8.65107531674438e-11,
+               1.3619969312800703e-10]]
+    assert field2d.bundle(4.0, 2.1, 3).tolist() == before
+    strip = [Rectangle(-1.0, 1.0, 1.0, 1.0)]
+    layers = [Layer(0.0, 1.0, 11.9)]
+    capacitance, conductance = field2d.admittance(strip, 33e9, layers,
+                                                  ground=True)
+    assert (capacitance == maxwell(strip, layers, ground=True)).all()
+    assert not conductance.any()
+
+
+def test_lossy_matrix_symmetric_and_signed():
+    pair = [Rectangle(0, 2, 2, 2), Rectangle(3, 5, 2, 2)]
+    capacitance, conductance = field2d.admittance(
+        pair, 33e9, TWO_LAYERS["silicon"], ground=True)
+    for matrix in (capacitance, conductance):
+        assert matrix == pytest.approx(matrix.T, rel=1e-9)
+        assert matrix[0, 0] > 0 and matrix[0, 1] < 0
+
+
+@pytest.mark.parametrize("frequency, conductivity, message", [
+    (0.0, 2.0, "frequency must be positive"),
+    (math.nan, 2.0, "frequency must be positive"),
+    (33e9, -1.0, "conductivity -1.0"),
+    (33e9, math.inf, "conductivity inf"),
+])
+def test_bad_lossy_inputs(frequency, conductivity, message):
+    with pytest.raises(ValueError, match=message):
+        field2d.admittance([Rectangle(0, 1, 2, 2)], frequency,
+                           [Layer(0.0, 1.0, 11.9, conductivity)],
+                           ground=True)
+
+# ----------------------------------------------------------------------------
 # Kit stack
 # ----------------------------------------------------------------------------
 
@@ -209,9 +286,9 @@ def test_kit_stack():
     assert section.metals["TopMetal1"] == pytest.approx((6.43, 8.43))
     assert section.metals["TopMetal2"][0] * 1e-6 == pytest.approx(
         stack.TM2_HEIGHT, rel=1e-9)
-    assert section.layers[0] == (0.0, 0.4, 3.95)
-    assert section.layers[-2] == pytest.approx((14.23, 14.63, 6.6))
-    assert section.layers[-1] == (14.63, math.inf, 1.0)
+    assert section.layers[0] == (0.0, 0.4, 3.95, 0.0)
+    assert section.layers[-2] == pytest.approx((14.23, 14.63, 6.6, 0.0))
+    assert section.layers[-1] == (14.63, math.inf, 1.0, 0.0)
     tops = [layer.top for layer in section.layers[:-1]]
     bottoms = [layer.bottom for layer in section.layers[1:]]
     assert tops == bottoms

@@ -18,9 +18,10 @@ GEOMETRIES = (("single turn", Spiral(4.0, 2.1, 60.0, 1)),
 NAMES = [name for name, _ in GEOMETRIES]
 
 # Listed misses: the model's self-resonance lies above both substrate cases
-# of the ladder (by 0.4 to 2.7 % above the substrate case), so the two cases
+# of the ladder (by 0.2 to 3.8 % above the substrate case), so the two cases
 # do not bracket it. It stays within the 10 % of the next test.
-NOT_BRACKETED = {("spiral_test", "grounded"), ("spiral_test", "across"),
+NOT_BRACKETED = {("single turn", "grounded"),
+                 ("spiral_test", "grounded"), ("spiral_test", "across"),
                  ("four turns", "grounded"), ("four turns", "across")}
 
 

@@ -298,9 +298,9 @@ def test_build_with_bad_kpex_output_ends_cleanly(tmp_path, monkeypatch,
 # Joined netlist
 # ----------------------------------------------------------------------------
 
-def branch(name, terminal, substrate, spiral):
-    return [f"CX{name}_{terminal} {terminal} {name}_{terminal}_sub 5e-15",
-            f"RX{name}_{terminal} {name}_{terminal}_sub {substrate} 1000"]
+def network(name, ends, substrate, spiral):
+    return [f"CX{name}_{end} {end} {name}_sub 5e-15" for end in ends] + [
+        f"RE{name} {name}_sub {substrate} 1000"]
 
 
 CUT = extract.CutSpiral("XL1", SPIRAL, ("lead_xl1_la", "lead_xl1_lb"))
@@ -308,12 +308,13 @@ CUT = extract.CutSpiral("XL1", SPIRAL, ("lead_xl1_la", "lead_xl1_lb"))
 
 def test_joined_netlist_from_the_case():
     text = extract.rc_netlist(RC_CASE, "spiral_test", ["la", "lb", "sub"],
-                              [], "sub", "* x", [CUT], branch)
+                              [], "sub", "* x", [CUT], network)
     lines = text.splitlines()
     assert ".subckt spiral_test la lb sub" in lines
     assert "XL1 lead_xl1_la lead_xl1_lb sub inductor2 w=4u s=5u d=60.5u " \
            "nr_r=3 postsim=1" in lines
-    assert "CXL1_lead_xl1_lb lead_xl1_lb L1_lead_xl1_lb_sub 5e-15" in lines
+    assert "CXL1_lead_xl1_lb lead_xl1_lb L1_sub 5e-15" in lines
+    assert "REL1 L1_sub sub 1000" in lines
     assert lines[2] == "* spirals XL1 joined at their lead ends, postsim=1"
 
 
@@ -348,7 +349,7 @@ def test_spiral_on_both_lead_ends_passes():
 def test_missing_rc_netlist_fails(tmp_path):
     with pytest.raises(extract.ExtractionError) as error:
         extract.rc_netlist(tmp_path / "none.spice", "spiral_test",
-                           ["la", "lb", "sub"], [], "sub", "*", [CUT], branch)
+                           ["la", "lb", "sub"], [], "sub", "*", [CUT], network)
     assert str(error.value).startswith("spiral_test:")
 
 

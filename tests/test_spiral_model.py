@@ -241,12 +241,20 @@ def test_write_library(tmp_path):
 # ----------------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("geometry", GEOMETRIES + [FOUR_TURNS],
-                         ids=IDS + ["w4s2.1d42.5n4"])
-def test_postsim_with_end_branches_matches_model(geometry, tmp_path):
-    # Model (m), postsim=1 with the extraction's end branches (x) and
+# the five geometries of the element table of the method
+ELEMENT_TABLE = [Spiral(4, 5, 60.5, 3), Spiral(5, 2.1, 60, 3),
+                 Spiral(4, 2.1, 50, 2), Spiral(8, 3, 90, 2),
+                 Spiral(4, 2.1, 43, 4)]
+
+
+@pytest.mark.parametrize("geometry", ELEMENT_TABLE,
+                         ids=[f"w{g.w}s{g.s}d{g.d}n{g.turns}"
+                              for g in ELEMENT_TABLE])
+def test_postsim_with_end_network_matches_model(geometry, tmp_path):
+    # Model (m), postsim=1 with the extraction's end node network (x) and
     # postsim=1 alone (n), with LB grounded (g) or open (o). SUB returns
-    # through 50 ohm, so that a branch wired to ground instead of SUB shows.
+    # through 50 ohm, so that an element wired to ground instead of SUB
+    # shows.
     cases = ["gm", "gx", "gn", "om", "ox"]
     body = []
     for name in cases:
@@ -256,9 +264,8 @@ def test_postsim_with_end_branches_matches_model(geometry, tmp_path):
                  f"I{name} 0 a{name} dc 0 ac 1",
                  f"RS{name} s{name} 0 50"]
         if name[1] == "x":
-            for end, node in (("a", f"a{name}"), ("b", lb)):
-                body += spiral_model.substrate_network(f"{end}{name}", node,
-                                                       f"s{name}", geometry)
+            body += spiral_model.end_network(name, (f"a{name}", lb),
+                                             f"s{name}", geometry)
     frequencies = np.linspace(26.5e9, 52e9, 18)
     control = [f"ac lin {len(frequencies)} {float(frequencies[0])!r} "
                f"{float(frequencies[-1])!r}"]
@@ -754,6 +761,52 @@ def test_rule_line_lists_a_spiral_under_the_rule():
     chosen = spiral_model.choose(800e-12)
     assert "under" not in spiral_model.rule_line("L1", chosen)
 
+
+def test_rule_line_gives_both_resonances():
+    # spiral_test keeps the rule with its surface nodes and would break it
+    # with them tied to SUB, which the line reports without listing
+    geometry = Spiral(4, 5, 60.5, 3)
+    line = spiral_model.rule_line("spiral_test", geometry)
+    coupled = spiral_model.self_resonance(geometry)
+    grounded = spiral_model.self_resonance(geometry, surface_grounded=True)
+    assert grounded < spiral_model.least_resonance() < coupled
+    assert (f"self-resonance {coupled / 1e9:.1f} GHz with LB grounded "
+            f"({grounded / 1e9:.1f} GHz with the surface nodes grounded)"
+            in line)
+    assert "under" not in line
+
+
+def test_grounded_surface_against_a_second_form():
+    # With the surface nodes tied to SUB every oxide capacitance ends on
+    # ground, so the two-port is the series branch with Cox_end at LA and
+    # LB and Cox_mid at M, built here again from the elements alone.
+    geometry = Spiral(4, 2.1, 50.5, 3)
+    e = spiral_model.elements(geometry)
+
+    def reactance(frequency):
+        omega = 2 * math.pi * frequency
+        # ladder_impedance holds both TopVia2 arrays
+        series = (spiral_model.ladder_impedance(geometry, frequency) / 2
+                  + 1j * omega * e.l_section)
+        mutual = 1j * omega * e.k_section * e.l_section
+        # LA-M and M-LB coupled inductors, LB grounded: nodes LA and M
+        loop = np.linalg.inv(np.array([[series, mutual], [mutual, series]]))
+        incidence = np.array([[1, -1], [0, 1]])
+        matrix = incidence.T @ loop @ incidence
+        cap = 1j * omega
+        matrix = matrix + cap * np.array(
+            [[e.c_section + e.c_across + e.cox_end, -e.c_section],
+             [-e.c_section, 2 * e.c_section + e.cox_middle]])
+        return np.linalg.solve(matrix, np.array([1, 0]))[0].imag
+
+    low, high = 30e9, 50e9
+    assert reactance(low) > 0 > reactance(high)
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if reactance(middle) > 0 else (low, middle)
+    found = spiral_model.self_resonance(geometry, surface_grounded=True)
+    assert found == pytest.approx(low, rel=1e-4)
+
 # ----------------------------------------------------------------------------
 # Invalid geometries
 # ----------------------------------------------------------------------------
@@ -765,7 +818,8 @@ def test_rule_line_lists_a_spiral_under_the_rule():
     Spiral(5, math.nan, 60, 3), Spiral(5, 2.1, math.inf, 3),
 ], ids=["turns0", "negative_w", "nan_w", "nan_s", "inf_d"])
 @pytest.mark.parametrize("function", [
-    spiral_model.elements, spiral_model.q_equation2, spiral_model.end_branch,
+    spiral_model.elements, spiral_model.q_equation2,
+    spiral_model.surface_network,
     spiral_model.series_inductance, spiral_model.self_resonance,
     spiral_model.quality,
 ])

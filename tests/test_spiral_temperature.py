@@ -116,7 +116,18 @@ def test_python_matches_spice(spice, temperature, prefix, figures):
 # ----------------------------------------------------------------------------
 
 
+def lowest_resonance(geometry: Spiral) -> float:
+    try:
+        return spiral_model.self_resonance(geometry, surface_grounded=True)
+    except ValueError:
+        return spiral_model.RESONANCE_SCAN[1]
+
+
 def test_rs_rises_from_cold_to_hot(spice):
+    # Re Z with the silicon follows two laws, the metal's rising and the
+    # silicon's conductance falling as T^-2.2, so its order is held with
+    # the surface nodes grounded, where the metal alone is left, and below
+    # half the self-resonance, because the peak of Re Z falls as loss rises.
     misses = []
     for geometry, frequency, label in cases():
         series = {t: spiral_model.series_resistance(geometry, frequency, t)
@@ -124,14 +135,21 @@ def test_rs_rises_from_cold_to_hot(spice):
         read = {"Python Rs": series,
                 "ngspice Rs": {t: found_impedance(found, f"s{label}").real
                                for t, found in spice.items()}}
-        if geometry is not RESONANT:
-            read["Python Re Z"] = {t: spiral_model.impedance(
-                geometry, frequency, t).real for t in spice}
-            read["ngspice Re Z"] = {t: found_impedance(found,
-                                                       f"g{label}").real
-                                    for t, found in spice.items()}
+        if frequency < lowest_resonance(geometry) / 2:
+            read["Python Re Z, surface grounded"] = {t: spiral_model._input(
+                spiral_model.node_admittance(geometry, frequency, t,
+                                             surface_grounded=True),
+                True).real for t in spice}
         for name, values in read.items():
             if not values[COLD] < values[NOMINAL] < values[HOT]:
                 misses.append(f"{geometry} at {frequency / 1e9:g} GHz, "
                               f"{name}: {values}")
     assert not misses, "\n".join(misses)
+
+
+def test_silicon_loss_falls_from_cold_to_hot():
+    # the largest spiral of the cases, where the silicon's loss leads
+    geometry = Spiral(10, 5, 110, 2)
+    real = [spiral_model.impedance(geometry, 33e9, t).real
+            for t in (COLD, NOMINAL, HOT)]
+    assert real[0] > real[1] > real[2]

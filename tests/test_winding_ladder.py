@@ -15,6 +15,8 @@ from abirs.spiral_geometry import TOP, GeometryError, Spiral
 SINGLE = Spiral(4, 2.1, 60, 1)
 SPIRAL_TEST = Spiral(5, 2.1, 60, 3)
 TINY_OHM = 1e-3
+SILICON = {"g_lateral": 1e-4, "c_lateral": 5e-15, "g_end": 2e-4,
+           "c_end": 1e-14, "g_middle": 1.2e-4, "c_middle": 6e-15}
 
 
 @pytest.fixture(scope="module")
@@ -100,6 +102,18 @@ def test_substrate_resonance_above_surface(spiral_test_ladder, tmp_path):
              for case in ladder.CASES}
     assert found["surface"] is not None and found["substrate"] is not None
     assert found["substrate"] > found["surface"]
+
+
+def test_shorted_silicon_gives_the_surface_case(tmp_path):
+    built, capacitance = tank(30e9)
+    built.ground = np.array([capacitance / 2, capacitance / 2])
+    found = {}
+    for case in ladder.CASES:
+        built.surface = {name: 1e6 if name.startswith("g") else 1e-30
+                         for name in ladder.SILICON}
+        found[case] = ladder.simulate(built, case, "across", tmp_path / case,
+                                      spots=(1e9,)).resonance
+    assert found["substrate"] == pytest.approx(found["surface"], rel=1e-3)
 
 
 def test_first_fall_interpolated():
@@ -202,6 +216,37 @@ def test_spiral_ladder_shape(spiral_test_ladder):
     assert np.allclose(built.inductance, built.inductance.T)
     assert np.all(built.ground > 0)
 
+def test_substrate_split_along_the_path():
+    bars = straight(10)
+    ground = np.linspace(1e-15, 3e-15, 11)
+    built = ladder.Ladder("split", bars, ladder.inductance_matrix(bars),
+                          np.full(10, TINY_OHM), ground, surface=SILICON)
+    lines = ladder.element_lines(built, "substrate")
+    to_lead, to_middle = {}, {}
+    for line in lines:
+        name, node, silicon, value = (line.split() + ["", "", ""])[:4]
+        if name.startswith("CE"):
+            to_lead[int(name[2:])] = (silicon, float(value))
+        elif name.startswith("CM"):
+            assert silicon == "sm"
+            to_middle[int(name[2:])] = float(value)
+
+    for index in range(11):
+        side, lead = to_lead.get(index, (None, 0.0))
+        assert lead + to_middle.get(index, 0.0) == \
+            pytest.approx(ground[index], rel=1e-8)
+        assert lead == pytest.approx(abs(index - 5) / 5 * ground[index],
+                                     rel=1e-8, abs=1e-30)
+        assert side == ("sa" if index < 5 else "sb" if index > 5 else None)
+
+    # LA wholly on its lead's silicon, the middle node wholly on sm
+    assert 0 not in to_middle and 5 not in to_lead
+    assert to_lead[1][1] / ground[1] == pytest.approx(0.8)
+    assert to_lead[9][1] / ground[9] == pytest.approx(0.8)
+    assert [line for line in lines if line[:2] in ("RL", "RS")] == [
+        "RLA sa se 10000", "RLB sb se 10000", "RSE se 0 5000",
+        "RSM sm 0 8333.33333"]
+
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
@@ -239,9 +284,39 @@ def test_missing_data(tmp_path, monkeypatch):
         ladder.simulate(built, "surface", "grounded", tmp_path)
 
 
-def test_substrate_case_needs_silicon():
+def test_substrate_case_needs_the_surface_network():
     built, _ = tank(30e9)
     with pytest.raises(ladder.LadderError, match="no silicon values"):
+        ladder.element_lines(built, "substrate")
+
+
+def test_substrate_case_needs_every_silicon_value():
+    built, _ = tank(30e9)
+    built.surface = dict(SILICON)
+    del built.surface["c_end"]
+    with pytest.raises(ladder.LadderError, match="lack c_end"):
+        ladder.element_lines(built, "substrate")
+
+
+@pytest.mark.parametrize("name", ladder.SILICON)
+@pytest.mark.parametrize("value", [0.0, -1e-15, math.nan, math.inf, "x"],
+                         ids=["zero", "negative", "nan", "inf", "text"])
+def test_garbled_silicon_refused(name, value):
+    built, _ = tank(30e9)
+    built.surface = {**SILICON, name: value}
+    with pytest.raises(ladder.LadderError, match=f"silicon {name} is"):
+        ladder.element_lines(built, "substrate")
+
+
+@pytest.mark.parametrize("value, taken", [(1e-300, True), (5e-324, False)],
+                         ids=["inside", "resistance_overflows"])
+def test_least_silicon_value(value, taken):
+    built, _ = tank(30e9)
+    built.surface = {**SILICON, "g_end": value}
+    if taken:
+        assert "RSE se 0 1e+300" in ladder.element_lines(built, "substrate")
+        return
+    with pytest.raises(ladder.LadderError, match="silicon g_end is"):
         ladder.element_lines(built, "substrate")
 
 
