@@ -74,7 +74,7 @@ SECTION_COUPLING = (
 # sections and one under the middle (section 1.4 of the method). Their six
 # elements at 27 C and 33 GHz are monomials of one turn count in the same
 # sizes as Ls, G in mS and C in fF, fitted minimax to the lossy solve of a
-# cut across the spiral (python -m abirs.spiral_substrate).
+# cut across the spiral (python -m abirs.spiral_substrate --fit).
 
 SUBSTRATE = {
     "g_lateral": {
@@ -124,7 +124,7 @@ SUBSTRATE_UNIT = {"g": 1e-3, "c": 1e-15}
 
 # Lattice-limited hole mobility goes as T^-2.2, so the silicon's resistance
 # rises as (T / 300.15 K)^2.2. The model carries that as the second-order
-# resistor law of SPICE about 27 C, within 0.4 % from -40 to 125 C.
+# resistor law of SPICE about 27 C, within 0.2 % from -40 to 125 C.
 
 MOBILITY_EXPONENT = 2.2
 SILICON_TC1 = MOBILITY_EXPONENT / (stack.NOMINAL_TEMPERATURE + 273.15)
@@ -967,7 +967,9 @@ SHORT = 1e9    # S, ties a silicon node to SUB
 
 
 def _admittance(e: Elements, frequency: float, temperature: float,
-                surface_grounded: bool = False) -> np.ndarray:
+                surface_grounded: bool = False,
+                node_coupling: tuple[float, float] = (0.0, 0.0)
+                ) -> np.ndarray:
     omega = 2 * math.pi * frequency
     resistive = (skin_ladder.impedance(e.series, frequency, temperature)
                  + e.vias) / 2
@@ -993,6 +995,9 @@ def _admittance(e: Elements, frequency: float, temperature: float,
     _stamp(matrix, MID, MIDDLE, 1j * omega * e.cox_middle)
     _stamp(matrix, MIDDLE, None,
            scale * e.g_middle + 1j * omega * e.c_middle)
+    if any(node_coupling):
+        _stamp(matrix, END, MIDDLE,
+               scale * node_coupling[0] + 1j * omega * node_coupling[1])
     if surface_grounded:
         for node in (SILICON_A, SILICON_B, END, MIDDLE):
             _stamp(matrix, node, None, SHORT)
@@ -1054,10 +1059,13 @@ RESONANCE_SCAN = (1e9, 400e9, 300)      # Hz, start, stop, points
 
 
 def self_resonance(spiral: Spiral, sections: int = SECTIONS,
-                   grounded: bool = True,
-                   surface_grounded: bool = False) -> float:
+                   grounded: bool = True, surface_grounded: bool = False,
+                   node_coupling: tuple[float, float] = (0.0, 0.0)
+                   ) -> float:
     """First zero of Im(Z) from above, LB grounded or across the leads,
-    with the silicon's nodes as the model has them or all tied to SUB."""
+    with the silicon's nodes as the model has them or all tied to SUB.
+    node_coupling (S, F) adds an element between the end and middle
+    nodes, which the model leaves out (section 1.4 of the method)."""
     from scipy.optimize import brentq
 
     e = elements(spiral, sections)
@@ -1065,7 +1073,8 @@ def self_resonance(spiral: Spiral, sections: int = SECTIONS,
 
     def reactance(f):
         return _input(_admittance(e, f, stack.NOMINAL_TEMPERATURE,
-                                  surface_grounded), grounded).imag
+                                  surface_grounded, node_coupling),
+                      grounded).imag
 
     frequencies = np.geomspace(low, high, points)
     previous = reactance(frequencies[0])
@@ -1506,7 +1515,8 @@ def spice_library() -> str:
         "* " + "-" * 76,
         "* SI units. The kit's LVS deck extracts the spiral as inductor, so",
         "* the same body is defined under both names. Every metal resistor",
-        "* follows the simulation temperature through tc1 about 27 C.",
+        "* follows the simulation temperature through tc1 about 27 C, and",
+        "* every silicon resistor through tc1 and tc2.",
         "",
     ]
     bodies = [BODY.format(name=name, **values)

@@ -31,7 +31,7 @@ EPI_THICKNESS     = 3.75      # um
 BULK_CONDUCTIVITY = 1 / stack.SUBSTRATE_RESISTIVITY   # S/m at 27 C
 EPI_CONDUCTIVITY  = 5.0       # S/m at 27 C
 FIT_FREQUENCY     = 33e9      # Hz
-FIT_TABLE         = Path("doc/spiral_substrate_fit.csv")
+
 
 def cut_layers() -> tuple[list[Layer], float]:
     """Bands of the cut from the backside up, and the silicon surface."""
@@ -65,10 +65,10 @@ class Half(NamedTuple):
 
 class Network(NamedTuple):
     """Admittances at the solve's frequency, S, complex."""
-    lateral: float           # each lead's share to the end node
-    end: float               # end node to SUB
-    middle: float            # middle node to SUB
-    total: float             # all the silicon under the spiral to SUB
+    lateral: complex         # each lead's share to the end node
+    end: complex             # end node to SUB
+    middle: complex          # middle node to SUB
+    total: complex           # all the silicon under the spiral to SUB
 
 
 def halves(spiral: Spiral) -> list[Half]:
@@ -97,16 +97,14 @@ def patches(spiral: Spiral, surface: float) -> list[Rectangle]:
     return found
 
 
-def solve(spiral: Spiral, frequency: float = FIT_FREQUENCY,
-          ties: tuple[float, float] | None = None) -> Network:
-    """Two-node network of the silicon under the spiral, at 27 C.
+def cut(spiral: Spiral, frequency: float,
+        ties: tuple[float, float] | None = None
+        ) -> tuple[np.ndarray, np.ndarray]:
+    """G and C of the patches, each pair taken over the mean of their
+    halves' lengths, in S and F.
 
-    Each lead's silicon is the lead share of its halves' rows of the cut's
-    admittance, with its own halves at +1 and the other lead's at -1 (the
-    lateral path, the end node held at 0 by symmetry) or with every half
-    at +1 (in series with the end node's path to SUB). The backside is
-    grounded; ties (distance from the outer track edge and width, um) adds
-    a grounded substrate tie on each side of the cut.
+    The backside is grounded; ties (distance from the outer track edge and
+    width, um) adds a grounded substrate tie on each side of the cut.
     """
     spiral_model._checked(spiral)
     bands, surface = cut_layers()
@@ -123,12 +121,24 @@ def solve(spiral: Spiral, frequency: float = FIT_FREQUENCY,
                        Rectangle(edge, edge + width, surface, surface)]
     capacitance, conductance = field2d.admittance(
         conductors, frequency, bands, ground=True)
-    capacitance = capacitance[:count, :count]
-    conductance = conductance[:count, :count]
+    lengths = np.array([half.length for half in halves(spiral)]) * 1e-6
+    weight = (lengths[:, None] + lengths[None, :]) / 2
+    return (conductance[:count, :count] * weight,
+            capacitance[:count, :count] * weight)
+
+
+def solve(spiral: Spiral, frequency: float = FIT_FREQUENCY,
+          ties: tuple[float, float] | None = None) -> Network:
+    """Two-node network of the silicon under the spiral, at 27 C.
+
+    Each lead's silicon is the lead share of its halves' rows of the cut's
+    admittance, with its own halves at +1 and the other lead's at -1 (the
+    lateral path, the end node held at 0 by symmetry) or with every half
+    at +1 (in series with the end node's path to SUB).
+    """
+    conductance, capacitance = cut(spiral, frequency, ties)
+    matrix = conductance + 2j * math.pi * frequency * capacitance
     parts = halves(spiral)
-    lengths = np.array([half.length for half in parts]) * 1e-6
-    matrix = ((conductance + 2j * math.pi * frequency * capacitance)
-              * (lengths[:, None] + lengths[None, :]) / 2)
     share = np.array([half.lead_share for half in parts])
     inward = np.array([half.inward for half in parts])
     odd = matrix @ np.where(inward, 1.0, -1.0)
@@ -138,6 +148,22 @@ def solve(spiral: Spiral, frequency: float = FIT_FREQUENCY,
     total = complex(even.sum())
     return Network(lateral=lateral, end=2 / (1 / series - 1 / lateral),
                    middle=total - 2 * series, total=total)
+
+
+def node_coupling(spiral: Spiral, frequency: float = FIT_FREQUENCY
+                  ) -> tuple[float, float]:
+    """G and C between the end and middle nodes, at 27 C.
+
+    Each half is given wholly to the node of its larger share, and the
+    coupling is the cut's admittance between the two groups. The model
+    leaves it out, because the extraction writes the end node outside the
+    model while the middle node stays inside; this gives its size.
+    """
+    conductance, capacitance = cut(spiral, frequency)
+    end = np.array([half.lead_share >= 0.5 for half in halves(spiral)])
+    pick = np.ix_(end, ~end)
+    return (float(-conductance[pick].sum()),
+            float(-capacitance[pick].sum()))
 
 # ----------------------------------------------------------------------------
 # Closed-form fit

@@ -22,7 +22,10 @@ on a clean clone of f5c9233 on 2026-12-23 (four cores), whose build made
 the datasheet of spdt_ka until the spiral model was refitted over the
 sizing's range. The run of 7d2d7f1 is ``make build``, ``signoff run
 signoff/spdt_ka.toml`` and ``make check-straps`` on a clean clone of
-7d2d7f1 on 2026-12-24 (four cores), whose build makes the datasheet now. A
+7d2d7f1 on 2026-12-24 (four cores), whose build made the datasheet until
+the spiral model took its silicon surface nodes. The run of f3f46cc is the
+same three commands on a copy of the tree of f3f46cc on 2026-12-24 (six
+cores), whose build makes the datasheet now. A
 figure in the failing case column without
 a run is the reviewer's own, from the review's decks.
 
@@ -623,9 +626,13 @@ findings H19 to H29 are listed in the following table with their states.
      - Surface nodes that couple the sections, with their path to SUB and
        the lateral loss from a two-dimensional solve of the lossy silicon;
        the ladder's substrate case takes the same nodes.
-     - the lossy solve against its lossless case, and the model against
-       the ladder with surface nodes
-     - open (surface node issue)
+     - the lossy solve against its lossless case and against a plate over
+       two lossy layers (``tests/test_field2d.py``), the fit of the two
+       surface nodes against its solves (``tests/test_spiral_substrate.py``)
+       and the model against the ladder with the same nodes
+       (``tests/test_spiral_against_ladder.py``); the octagon lies outside
+       the capacitance fits and is not compared
+     - closed
    * - H20
      - kpex 0.6.12 halves every same-layer sidewall coupling once more than
        its edge bookkeeping needs. Two 500 um TopMetal2 bars 2.1 um apart
@@ -669,16 +676,19 @@ findings H19 to H29 are listed in the following table with their states.
      - Two surface nodes, one shared by the end sections and one under the
        middle; the extraction writes the end node's network whole and
        ``postsim = 1`` drops it whole.
-     - the extraction's spiral against the schematic's two-port
-     - open (surface node issue)
+     - the extraction's spiral against the schematic's two-port within
+       0.1 % from 26.5 to 52 GHz on five geometries
+       (``tests/test_spiral_model.py``)
+     - closed
    * - H24
      - With joined nodes, a one-section instance gives Q 3.80 against 8.18
        from equation 2 on spiral_test, so the 1 % check of equation 2 would
        fail.
      - medium
      - Equation 2 takes the substrate branch as seen from LA.
-     - the equation 2 check of ``tests/test_spiral_model.py``
-     - open (surface node issue)
+     - the equation 2 check of ``tests/test_spiral_model.py``, within 1 %
+       of a one-section instance
+     - closed
    * - H25
      - Holding every row over the product of corners, crossing,
        capacitance at 0.8 and 1.2 times and grounded surface nodes leaves

@@ -10,12 +10,15 @@ crossovers. It is modelled after Figure 6 of "Design and Simulation of a Low
 Loss Ka-band SPDT Switch for Time Modulated Array Beam Steering" (section
 2-1), with the winding split into two sections: Ls and Rs in series between
 LA and LB, the turn-to-turn capacitance across the leads and across each
-section, and a substrate branch (Cox in series with Rsi parallel to Csi)
-from LA, from the middle of the winding and from LB to SUB. Every element
-value is a closed form of the track width w, the spacing s, the inner
-diameter d and the turn count n. The capacitances per length come from a
-two-dimensional electrostatic solve of the turn bundle in the kit's
-dielectric stack, and Rs follows frequency through a fixed R-L ladder.
+section, and the oxide capacitance from LA, from the middle of the winding
+and from LB to the silicon. The silicon under the spiral is two surface
+nodes, one shared by the end sections and one under the middle, which
+couple the sections and reach SUB. Every element value is a closed form of
+the track width w, the spacing s, the inner diameter d and the turn count
+n. The capacitances per length come from a two-dimensional electrostatic
+solve of the turn bundle in the kit's dielectric stack, the silicon's
+elements from a two-dimensional solve of the lossy silicon, and Rs follows
+frequency through a fixed R-L ladder.
 
 The geometry follows the kit's LVS deck. d is the inner flat-to-flat
 diameter, the outer diameter is d_out = d + 2 n w + 2 (n - 1) s and the
@@ -46,11 +49,13 @@ C per length   two-dimensional electrostatic solve of the turn bundle in the
                kit's stack, fitted in closed form (section 1.3)
 sections       the capacitances shared among LA, the middle and LB by the
                sections' linear shape functions (section 1.4)
-Csi, Rsi       spreading capacitance and resistance of the substrate under
-               the footprint, Yue and Wong, "Physical modeling of spiral
-               inductors on silicon" (section 1.4)
+silicon        two surface nodes with their lateral elements and paths to
+               SUB, from a lossy two-dimensional solve of a cut across the
+               spiral, fitted in closed form (section 1.4)
 Q              Im(Z)/Re(Z) of the two-section model; equation 2 of the
-               switch paper on one section (section 1.6)
+               switch paper on one section, with the substrate branch of
+               Yue and Wong, "Physical modeling of spiral inductors on
+               silicon", seen from LA (section 1.6)
 ============== ===============================================================
 
 1.1 Series inductance
@@ -280,6 +285,16 @@ strip of thickness t over ground against Sakurai and     0.47, 0.79 %   10 %
 Tamaru, (w/h, t/h) (1, 1) and (4, 0.5)
 ======================================================== ============== ==========
 
+The same solver takes a conductivity for each band and then solves at a
+frequency for the complex admittance per length, G + j omega C, with the
+complex permittivity eps - j sigma / omega in every cell. A plate over two
+lossy bands (silicon of 2 and 5 S/m, and 1 um of oxide over 4 um of 15 S/m
+silicon) matches the series admittance of the two layers, the
+Maxwell-Wagner capacitor, within 0.6 % in C and 0.03 % in G at 1, 10 and
+40 GHz, against a limit of 1 %, with the fringe at the plate edges taken
+out as the difference of two plate widths. Without a lossy band the solve is
+the lossless one, bit for bit.
+
 It is also held to kpex's 2.5D capacitance of TopMetal2 bars 500 um long,
 drawn and extracted in ``tests/test_kpex_bars.py``. The capacitance to
 ground agrees within 20 % (ratios 0.81 to 0.99 of kpex, for w 5 and 10 um
@@ -386,33 +401,106 @@ closed forms are held within 5 % against sums taken segment by segment along
 the drawn centre line, with Gauss points along every facing stretch, in
 ``tests/test_spiral_model.py``.
 
-The capacitance to ground of each node is Cox, in series with the silicon.
-The bulk is 750 um of 50 Ohm cm silicon, far thicker than a spiral is wide,
-so it is taken as a half-space. The substrate under the whole spiral is the
-spreading capacitance 4 epsilon_si a and conductance 4 a / rho_sub of a
-disc with the area of the outer octagon, of radius
-a = d_out sqrt(2 (sqrt(2) - 1) / pi). Each node takes the share of it that
-its Cox holds of the total, so Csi and 1/Rsi of a node are in proportion to
-its Cox. The 3.75 um epitaxial layer of 20 Ohm cm is left out, because it is
-thin against the spreading depth of about 0.4 d_out.
+The capacitance to ground of each node is Cox, which ends on the silicon.
+The silicon under the spiral is one body, so the sections couple through it
+and not only by way of SUB. It is carried as two surface nodes: the end
+node E, which the oxide capacitances of LA and LB share, and the middle
+node, under M. Each lead reaches E through its own lateral element, a
+conductance in parallel with a capacitance that holds the loss of the
+silicon between the parts of the winding that belong to LA and to LB. E
+and the middle node each reach SUB through a conductance in parallel with
+a capacitance. A single node under every section cannot be split at the
+leads for the extraction (section 1.5), because eliminating it leaves a
+negative conductance between LA and LB.
+
+The six elements come from a lossy two-dimensional solve of a cut across
+the middle of the side flats (``abirs.spiral_substrate``). The silicon is
+IHP's set-up for SG13G2 field solutions: 3.75 um of epitaxial silicon of
+5 S/m over 280 um of bulk of 2 S/m (RSBLK, 50 Ohm cm), permittivity 11.9,
+on a grounded backside, under the kit's oxides. Under each half turn a
+patch of the track's width holds the silicon surface at one potential. The
+cut's admittance per length is taken over each half's length 4 t D_k, and
+each half shares its silicon between its lead and the middle as the model
+shares its Cox, the lead taking 2 \|u\| / P. Each lead's lateral element is
+its share of the rows of its own halves with those halves at +1 and the
+other lead's at -1, where E stays at 0 by symmetry. With every half at +1
+the same rows give the lead's lateral element in series with its part of
+E's path to SUB, and the rest of the silicon is the middle node's path.
+The solve is made at 33 GHz. Each element
+read as G and C there stays within 0.1 % of the solve from 26.5 to 52 GHz
+(spiral_test), and within 2 % at 5 GHz.
+
+Each element is a monomial of one turn count in d_out, w, d_avg and s, as
+Ls is, fitted minimax over the grid of section 1.1. The middle node's
+elements fall to nothing where the inner turns are shielded by their
+neighbours, so their error is taken against the whole silicon's element
+of the same kind. The largest errors are given in the following table.
+``python -m abirs.spiral_substrate --solve doc/spiral_substrate_fit.csv``
+writes the solves of the grid (451 s on six cores), and ``--fit`` refits
+the coefficients that ``abirs.spiral_model`` holds.
+
+=============================== ======= ======= ======= ======= =======
+Element, largest error           n = 1   n = 2   n = 3   n = 4   n = 5
+=============================== ======= ======= ======= ======= =======
+lateral G, C                    0.9,    1.4,    1.5,    1.5,    1.5,
+                                0.3 %   0.8 %   0.5 %   0.6 %   0.5 %
+end node to SUB, G and C        6.5,    1.5,    1.7,    1.9,    2.0,
+                                6.1 %   1.6 %   1.6 %   1.6 %   1.6 %
+middle node to SUB, G and C     0.7,    1.6,    3.1,    4.9,    6.5,
+(of the whole silicon's)        0.7 %   0.9 %   1.3 %   1.7 %   2.0 %
+=============================== ======= ======= ======= ======= =======
+
+For spiral_test (w 4 um, s 5 um, d 60.5 um, 3 turns) at 27 C each lead
+reaches E through 716 Ohm in parallel with 43.5 fF, E reaches SUB through
+3.22 kOhm and 14.6 fF, and the middle node through 13.2 kOhm and 5.7 fF,
+behind oxide capacitances of 11.1 fF at each lead and 19.5 fF at M. At
+33 GHz the silicon is mostly a dielectric (omega eps / sigma is 10 in the
+bulk and 4 in the epitaxial layer), so the lateral elements join the
+sections nearly as one node does.
+
+The model has no element between E and the middle node, because the
+extraction writes E outside the model (section 1.5) while the middle node
+stays inside it, so the two nodes meet only at SUB. With LB grounded they
+sit about an eighth of the drive apart on spiral_test. The cut gives their
+coupling when each half is given wholly to the node of its larger share
+(``abirs.spiral_substrate.node_coupling``, 0.95 mS and 29.7 fF on
+spiral_test). Added to the model, it lowers the self-resonance by 0.59 %
+on spiral_test, 0.29 % on L1, 0.20 % on L2 and 0.35 % on L4, and Q at
+33 GHz by up to 2.8 %, which ``tests/test_spiral_substrate.py`` holds under
+1 % in self-resonance on spiral_test and L4.
+
+The layout draws no substrate tie along a spiral. spiral_test has one 2 um
+tap 19 um off the outer edge, and the spirals of spdt_ka have the ties of
+the switch cells. The fit therefore takes the backside as the only ground.
+A tie strip along the whole side at spiral_test's tap distance, which is how
+a cut would have to carry the tap, raises the path to SUB by 98 % in G and
+63 % in C. The tap's own spreading resistance in the epitaxial layer, some
+44 kOhm against 3.2 kOhm of the end node's path, bounds its effect near 7 %.
+
+The silicon's conductance follows the lattice-limited hole mobility, as
+T^-2.2, which the model carries as the second-order resistor law of SPICE
+about 27 C (tc1 7.33e-3 /K, tc2 1.47e-5 /K^2, within 0.2 % of the power
+law from -40 to 125 C). Its capacitances carry no temperature dependence.
 
 1.5 Extraction of the spiral
 ----------------------------
 
 The extraction reaches only the two lead ends. With postsim = 1 the model
-drops the substrate branches of LA and LB alone, through a zero Cox, and the
-extraction writes those branches between the lead ends and SUB instead
-(Cox from the lead end to an inner node, Rsi and Csi from there to SUB).
-Both come from one function, ``abirs.spiral_model.end_branch``; the middle
-branch and the turn-to-turn capacitances stay in the model. The series form
-is needed because signoff reads a resistor between two nets of an
-extraction as wiring, which would join the lead to the substrate. The
-extraction's spiral (its end branches with the postsim = 1 model) is held
-against the postsim = 0 two-port within 0.1 % from 26.5 to 52 GHz, with LB
-grounded and open and SUB through 50 Ohm. With two sections the ends hold
-about half of the capacitance to ground. Signoff's pex check, which
-wants at least half of Magic's capacitance in an extraction, passes on
-spiral_test.
+opens both oxide capacitances of the end node through a zero Cox, so that
+the end node's network hangs from SUB alone, and the extraction writes that
+network whole between the lead ends and SUB instead: Cox from each lead end
+to an inner node, each lead's lateral element from there to one end node,
+and the end node's path to SUB. The lines come from one function,
+``abirs.spiral_model.end_network``, and its resistors carry the silicon's
+tc1 and tc2. The middle node and the turn-to-turn capacitances stay in the
+model. The series form is needed because signoff reads a resistor between
+two nets of an extraction as wiring, which would join the lead to the
+substrate. The extraction's spiral (its end node network with the
+postsim = 1 model) is held against the postsim = 0 two-port within 0.1 %
+from 26.5 to 52 GHz, with LB grounded and open and SUB through 50 Ohm, on
+the five geometries of section 1.11. With two sections the ends hold about
+half of the capacitance to ground. Signoff's pex check, which wants at
+least half of Magic's capacitance in an extraction, passes on spiral_test.
 
 1.6 Quality factor and self-resonance
 -------------------------------------
@@ -435,13 +523,19 @@ Equation 2 of the switch paper is the exact Q of one section:
                      - \omega^2 L_s (C_s + C_p)\right]
 
 Here Rs and Ls are the series resistance and inductance of the ladder and
-inductors at the frequency, Cs the one-section capacitance across the
-leads, and Rp and Cp the parallel form of the lead's substrate branch at
-the frequency. The paper prints R_s^2 / L_s^2 in the third factor, which is
-not dimensionless; the form above is Yue and Wong's. Equation 2 is held
-within 1 % against an instance of the same subcircuit with sections = 1.
-On the sectioned model it reads 3 to 27 % lower than the two-port at 33 GHz,
-which is why no chooser ranks by it.
+inductors at the frequency, and Cs the one-section capacitance across the
+leads. Rp and Cp are the parallel form, at the frequency, of the substrate
+branch seen from LA with LB and SUB grounded: Cox_A in series with the
+lateral element, then the end node's path to SUB in parallel with the way
+back through the other lateral element and Cox_B. With one section the
+middle node's silicon joins the end node. This is still Yue and Wong's
+substrate term, a Cox in series with the silicon, whose silicon part is
+here a network of the two-port's own elements. The paper prints
+R_s^2 / L_s^2 in the third factor, which is not dimensionless; the form
+above is Yue and Wong's. Equation 2 is held within 1 % against an instance
+of the same subcircuit with sections = 1. On the sectioned model it reads 5
+to 57 % lower than the two-port at 33 GHz on the spirals of section 1.11
+that resonate above 33 GHz, which is why no chooser ranks by it.
 
 1.7 Ladder of the drawn winding
 -------------------------------
@@ -459,35 +553,42 @@ and second-neighbour turns are coupled by the bundle's coupling times their
 projected overlap; TopMetal1 bars hold a lone TopMetal1 track; the leads
 are coupled as a TopMetal1 pair; and each crossover couples the underpass to
 the TopMetal2 track above it by the crossing capacitance. Two substrate
-cases are run: the silicon surface taken as ground, and every node's
-capacitance to ground behind its share of Rsi and Csi. ngspice runs each
+cases are run: the silicon surface taken as ground, and the model's two
+surface nodes. In the second case each node's capacitance to ground is
+shared by the shape functions along the ladder's own path, 2 \|u\| / P to
+the silicon node of its lead and the rest to the middle node, and the
+silicon network of section 1.4 follows. ngspice runs each
 case with LB grounded and across the leads from 1 to 60 GHz, refines the
 first resonance on a finer sweep, and goes on to 400 GHz where it finds
 none below 60 GHz.
 
 The model and the ladder are given in the following table, written by
 ``python -m abirs.winding_ladder --table doc/method/spiral_ladder.rst``
-on 2026-12-23 (97 s on two cores), on the model of this document. L is
+on 2026-12-24 (46 s on two cores), on the model of this document. L is
 Im(Zin)/omega with LB grounded, so it rises towards the self-resonance and
 is negative above it.
 
 .. include:: method/spiral_ladder.rst
 
 The model takes the substrate as the ladder's second case does. Against
-that case its self-resonance with LB grounded lies between 1.8 % below
-(single turn) and 4.0 % above (L4), the one across the leads between 7.4 %
-below and 5.4 % above, and its L at 1 GHz within 1.0 %. For the single turn
-the two cases bracket the model; for the spirals of three and four turns
-the model lies above both. ``tests/test_spiral_against_ladder.py`` holds
-the model within 10 % of the range of the two cases in both
-self-resonances and within 5 % in L at 1 GHz, at a single turn, spiral_test
-and a four-turn spiral, and keeps the bracket as a listed miss where it
-fails. The held-out ladder of the second review matched a field solution
-within 3 % on the spirals of the first switch (d 42.5 and 49 um), with
-self-resonances of 27 to 34 GHz for L4, 31 to 40 GHz for the first
-spiral_test and 39 to 50 GHz for L1. The ladder's two cases here give 27.2
-to 32.4, 31.5 to 38.8 and 38.4 to 46.8 GHz, on L1 and L4 of 1.5 and 0.5 um
-more inner diameter.
+that case its self-resonance with LB grounded lies between 0.2 % above
+(spiral_test) and 2.9 % above (L4), the one across the leads between 0.3 %
+below (single turn) and 3.6 % above (L4), and its L at 1 GHz within 1.0 %.
+With the disc substrate of the previous model the same figures were -1.8 to
++4.0 % and -7.4 to +5.4 %. Only the single turn across the leads lies
+between the two cases; everywhere else the model lies above both.
+``tests/test_spiral_against_ladder.py`` holds the model within 10 % of the
+range of the two cases in both self-resonances and within 5 % in L at
+1 GHz, at a single turn, spiral_test and a four-turn spiral, and keeps the
+bracket as a listed miss where it fails. The held-out ladder of the second
+review matched a field solution within 3 % on the spirals of the first
+switch (d 42.5 and 49 um), with self-resonances of 27 to 34 GHz for L4, 31
+to 40 GHz for the first spiral_test and 39 to 50 GHz for L1. The ladder's
+two cases here give 27.2 to 31.2, 31.5 to 37.0 and 38.4 to 45.0 GHz, on L1
+and L4 of 1.5 and 0.5 um more inner diameter. The field solution of the
+third review, a two-turn octagon of w 12 um, s 3 um and d 200 um, lies
+outside the range of the capacitance fits, so the model is not compared
+with it.
 
 1.8 Self-resonance rule
 -----------------------
@@ -501,31 +602,38 @@ s of 2.1 to 5 um and 1 to 5 turns), with d from the monomial rounded up to
 0.5 um and kept within 15 to 120 um, and stops with a message that names the
 asked Ls and the rule where none meets it. It refuses a candidate outside
 the fitted range with the same message as the build. At this band no spiral
-above about 1.2 nH meets the rule, and no spiral of five turns does. ``abirs
-build`` prints every spiral's self-resonance and lists each one under the
-rule.
+above about 1.1 nH meets the rule, and no spiral of five turns does (the
+highest, w 2.1 um, s 2.1 um, d 27 um, resonates at 35.1 GHz). ``abirs
+build`` prints every spiral's self-resonance, also with the surface nodes
+grounded, and lists each one under the rule. Grounded means that every
+silicon node is tied to SUB, so that each oxide capacitance ends on SUB as
+in the ladder's surface case. The rule is held on the model with its
+surface nodes; the grounded figure is the bound that the sizing reports.
 
 spiral_test is the spiral that the chooser picked for 1.0 nH, the Ls of the
 first spiral_test, with Ls from the modified Wheeler form: w 4 um, s 5 um,
-d 60.5 um and 3 turns. The monomial of section 1.1 gives it 989 pH and a
-self-resonance at 48.6 GHz, and the chooser now picks d 61.5 um for 1.0 nH.
-The spirals of spdt_ka were picked by hand on the first model and stay until
-the sizing replaces them. Their figures from the first model and from this
-one are given in the following table, from ``abirs.spiral_model`` at 27 C.
-The inner diameters of this model's column are those of section 1.1, raised
-so that each spiral keeps its Ls.
+d 60.5 um and 3 turns. The monomial of section 1.1 gives it 989 pH, and with
+the surface nodes it resonates at 45.0 GHz, so it keeps the rule and is not
+redrawn. The chooser still picks d 61.5 um for 1.0 nH (44.4 GHz). The
+spirals of spdt_ka were picked by hand and stay until the sizing replaces
+them. Their figures with the disc substrate of the previous model
+(``abirs.spiral_model`` at 109d8b2), with the surface nodes of this one,
+and with its surface nodes grounded are given in the following table, at
+27 C with LB grounded.
 
-======= ======================== ================= ================= ================ ================
-Spiral  w/s/d um, turns          SRF first (GHz)   SRF now (GHz)     L 33 GHz first   L 33 GHz now
-                                                                     (pH)             (pH)
-======= ======================== ================= ================= ================ ================
-L1, L3  4/2.1/49, 3; now d 50.5  64.0              48.1              1112             1486
-L2      4/2.1/64.5, 2; now d 66  99.6              71.6              579              628
-L4      4/2.1/42.5, 4; now d 43  43.4              33.7              2917             10283
-======= ======================== ================= ================= ================ ================
+=========== =============== ======= ======= ======== ========== ========== ===========
+Spiral      w/s/d um, turns SRF GHz SRF GHz SRF GHz  L 33 GHz   L 33 GHz   L 33 GHz pH
+                            disc    nodes   grounded pH, disc   pH, nodes  grounded
+=========== =============== ======= ======= ======== ========== ========== ===========
+spiral_test 4/5/60.5, 3     48.6    45.0    34.7     1758       2049       8272
+L1, L3      4/2.1/50.5, 3   48.1    45.7    38.7     1486       1638       2835
+L2          4/2.1/66, 2     71.6    67.8    55.6     628        649        762
+L4          4/2.1/43, 4     33.7    32.1    27.5     10283      -11343     -2714
+=========== =============== ======= ======= ======== ========== ========== ===========
 
-L4 resonates inside the band and breaks the rule, and it is listed by the
-build until the sizing replaces it.
+The surface nodes lower the self-resonance by 4.7 to 7.4 %, and grounding
+them by a further 14 to 23 %. L4 resonates inside the band and breaks the
+rule, and it is listed by the build until the sizing replaces it.
 
 1.9 Process constants
 ---------------------
@@ -557,6 +665,12 @@ TopVia2 resistance                         1.1 Ohm/cut  same, section 2.14 Conta
 Substrate resistivity rho_sub              50 Ohm cm    same, section 2.13 (RSBLK), and Fig. 1.1.2 of
                                                         section 1.1
 Silicon relative permittivity eps_si       11.9         same, section 1.1 (Fig. 1.1.2)
+Bulk thickness, grounded backside          280 um       IHP's openEMS inductor set-up for SG13G2
+Epitaxial layer thickness and conductivity 3.75 um,     same set-up
+                                           5 S/m
+Bulk conductivity                          2 S/m        same set-up, the inverse of RSBLK
+Silicon conductivity against temperature   T^-2.2       lattice-limited hole mobility of lightly doped
+                                                        silicon
 ========================================== ============ ====================================================
 
 The oxide permittivity and the TopMetal1 to TopMetal2 spacing give
@@ -581,10 +695,12 @@ sections = 2 (the default) is the model of this section. sections = 1 puts
 every turn-to-turn capacitance across the leads with the one-section weight
 and half of the capacitance to ground on each lead, and leaves the middle
 node bare, so that the series branch is one element; it is the circuit of
-equation 2. postsim = 1 drops the end branches as section 1.5 describes.
+equation 2, with the middle node's silicon joined to the end node.
+postsim = 1 drops the end node's network as section 1.5 describes.
 Every resistor of the ladder follows the simulation temperature through
-tc1, the TopVia2 arrays do not, and the inductors and capacitors carry no
-temperature dependence. A transient of a small 30 GHz current reads the
+tc1 and every resistor of the silicon through tc1 and tc2, the TopVia2
+arrays do not, and the inductors and capacitors carry no temperature
+dependence. A transient of a small 30 GHz current reads the
 same Re(Z) as the .ac run within 3 %, because no element depends on the
 frequency of an analysis.
 
@@ -594,20 +710,39 @@ frequency of an analysis.
 The element values at five geometries are given in the following table, at
 27 C, as ``abirs.spiral_model`` computes them. Rs is the ladder's Re(Z) at
 33 GHz, C_sec is across each section, C_across across the leads, Cox_end
-and Cox_mid are the oxide capacitances of a lead's and of the middle
-substrate branch, and Q and the self-resonances are those of the two-section
-two-port with LB grounded (f_SR) and across the leads (f_SR,x).
+and Cox_mid are the oxide capacitances of a lead and of the middle, and Q
+and the self-resonances are those of the two-section two-port with LB
+grounded (f_SR) and across the leads (f_SR,x).
 
 =================== ====== ===== ====== ====== ======== ======= ======= ==== ===== ======
 w, s, d (um), n     Ls     k     Rs     C_sec  C_across Cox_end Cox_mid Q    f_SR  f_SR,x
                     (pH)         (Ohm)  (fF)   (fF)     (fF)    (fF)         (GHz) (GHz)
 =================== ====== ===== ====== ====== ======== ======= ======= ==== ===== ======
-4, 5, 60.5, 3       989    0.466 7.73   1.03   5.01     11.12   19.46   10.1 48.6  59.7
-5, 2.1, 60, 3       989    0.531 7.37   2.15   10.40    10.55   17.76   6.2  39.8  44.7
-4, 2.1, 50, 2       373    0.491 4.25   1.76   3.72     6.32    10.25   14.4 94.1  111.4
-8, 3, 90, 2         699    0.500 3.75   2.48   5.05     14.13   24.52   15.6 53.1  65.8
-4, 2.1, 43, 4       1235   0.665 9.81   1.52   13.20    9.83    16.31   0.7  33.7  36.9
+4, 5, 60.5, 3       989    0.466 7.73   1.03   5.01     11.12   19.46   8.7  45.0  51.7
+5, 2.1, 60, 3       989    0.531 7.37   2.15   10.40    10.55   17.76   4.6  37.6  40.9
+4, 2.1, 50, 2       373    0.491 4.25   1.76   3.72     6.32    10.25   14.1 89.6  100.9
+8, 3, 90, 2         699    0.500 3.75   2.48   5.05     14.13   24.52   13.4 48.4  56.5
+4, 2.1, 43, 4       1235   0.665 9.81   1.52   13.20    9.83    16.31   -1.1 32.1  34.2
 =================== ====== ===== ====== ====== ======== ======= ======= ==== ===== ======
+
+The silicon elements of the same geometries are given in the following
+table, as resistance and capacitance at 27 C: each lead's lateral element,
+the end node's path to SUB and the middle node's.
+
+=================== ========== ========== ========== ========== ========== ==========
+w, s, d (um), n     R_lat      C_lat      R_end      C_end      R_mid      C_mid
+                    (Ohm)      (fF)       (Ohm)      (fF)       (Ohm)      (fF)
+=================== ========== ========== ========== ========== ========== ==========
+4, 5, 60.5, 3       716        43.54      3220       14.58      13205      5.73
+5, 2.1, 60, 3       515        58.50      3436       13.19      15407      5.21
+4, 2.1, 50, 2       1183       25.76      5648       8.11       14605      4.24
+8, 3, 90, 2         642        50.92      2736       17.62      6447       9.44
+4, 2.1, 43, 4       460        64.23      3632       12.13      41455      3.22
+=================== ========== ========== ========== ========== ========== ==========
+
+Q of the four-turn spiral is negative, because it resonates below 33 GHz.
+With the disc substrate of the previous model spiral_test read Q 10.1 at
+33 GHz and 48.6 GHz with LB grounded.
 
 The first model put 5.8 fF across the leads and 4.0 fF from each lead to
 the substrate for the first spiral_test (5, 2.1, 60, 3), with its
@@ -1068,8 +1203,8 @@ project, and CI prints the one list. The
 figures are written to ``build/check-straps/figures.csv`` and
 ``alone.csv``, and the datasheet of spdt_ka gives them. On the extraction
 alone, the project's runs give the figures of signoff to four decimals
-(2.1797 dB of loss and 24.3333 dB of isolation at tt and 27 C, against
-signoff's 2.1797 and 24.3333 dB, in the run of 7d2d7f1 on 2026-12-24, the
+(2.1841 dB of loss and 23.1463 dB of isolation at tt and 27 C, against
+signoff's 2.1841 and 23.1463 dB, in the run of f3f46cc on 2026-12-24, the
 build of the datasheet).
 
 The insertion of a strap is compared with hand calculations on two

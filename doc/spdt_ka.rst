@@ -12,21 +12,21 @@ with hand-picked sizes. On the signed-off extraction, which holds R and C
 but no inductance of the straps, it meets the loss, isolation, P1dB,
 switching and area rows at every point, and misses both return-loss rows,
 which the sizing and the feed spiral LF are to mend. The loss at 30 GHz
-meets its row by 0.010 dB at ss and 125 C. With the strap and ground-return
+meets its row by 0.027 dB at ss and 125 C. With the strap and ground-return
 inductance and the coupling between the spirals added (section 5),
 isolation is still met when each port is referenced to its own ground pads
-(17.79 dB at worst), but misses the 17 dB row at every point when both
-ports are referenced to the vss pin (15.35 dB at ss and 125 C), because M2
+(17.06 dB at worst), but misses the 17 dB row at every point when both
+ports are referenced to the vss pin (14.63 dB at ss and 125 C), because M2
 then returns through the
 TopMetal1 bar between the ground pads. That miss stands in signoff/pending
 until the ground plane of the feed and ground issue replaces the bar. By
-the spiral model with its repaired capacitance, L4 resonates at 33.7 GHz,
+the spiral model with its silicon surface nodes, L4 resonates at 32.1 GHz,
 inside the band, and the sizing is to replace it.
 
 Every figure of sections 4 and 5 was measured on the project's extraction
 by ``make build``, ``signoff run signoff/spdt_ka.toml`` and ``make
-check-straps`` on a clean clone of 7d2d7f1 on 2026-12-24 (four cores), named
-the run of 7d2d7f1 below. The tables of ``doc/spdt_ka/`` and the three
+check-straps`` on a copy of the tree of f3f46cc on 2026-12-24 (six cores),
+named the run of f3f46cc below. The tables of ``doc/spdt_ka/`` and the three
 plots were written from that run's build by ``make datasheet``.
 
 1 Operation
@@ -99,7 +99,7 @@ row and the marker the loss row at 30 GHz.
    :width: 100%
 
    S-parameters of both states after extraction, from ``make datasheet``
-   on the run of 7d2d7f1.
+   on the run of f3f46cc.
 
 4.3 Compression
 ---------------
@@ -111,7 +111,7 @@ plotted in the following figure, with the points of the bench's sweep.
    :width: 70%
 
    Compression at 30 GHz, antenna arm on, from ``make datasheet`` on the
-   run of 7d2d7f1.
+   run of f3f46cc.
 
 4.4 Switching
 -------------
@@ -123,7 +123,7 @@ plotted in the following figure.
    :width: 70%
 
    Envelope of a -10 dBm carrier at 30 GHz at ``ant``, from ``make
-   datasheet`` on the run of 7d2d7f1.
+   datasheet`` on the run of f3f46cc.
 
 5 Strap analysis
 ================
@@ -135,7 +135,8 @@ reruns sp_through and sp_isolate at the nine points. The coupling between
 the spirals (k of -0.016 to 0.012, the layout document, section 3) lowers
 isolation under own by 0.08 to 0.11 dB and moves loss and return loss by
 under 0.005 dB, in sp_isolate and sp_through with and without its K
-elements at ff and -40 C, tt and 27 C and ss and 125 C.
+elements at ff and -40 C, tt and 27 C and ss and 125 C, on the run of
+1770d45 with the spiral model before its surface nodes.
 
 5.1 Straps and ground returns
 -----------------------------

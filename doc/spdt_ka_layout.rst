@@ -5,7 +5,8 @@ spdt_ka layout: floorplan and RF straps
 The whole switch is drawn by ``abirs build designs/spdt_ka.toml`` from the
 hand-picked first sizes of the design file. The figures below were made by
 that command (``make build``) and by ``signoff run signoff/spdt_ka.toml`` on
-a clone of 7d2d7f1 on 2026-12-24, and the figure and the capacitance report
+a clone of 7d2d7f1 on 2026-12-24, the return loss with the silicon surface
+nodes on a copy of the tree of f3f46cc, and the figure and the capacitance report
 by ``make layout-png`` and ``make cap-report`` on a clone of 1770d45, whose
 layout is the same.
 
@@ -166,8 +167,9 @@ states with these hand-picked sizes, because the spirals were picked without
 the wiring and well capacitance at each node. The benches confirm it
 (6.47 dB through and 4.86 dB isolate at worst with the first spiral model,
 5.72 and 4.30 dB with the repaired spiral capacitance, by which L4
-resonates at 33.7 GHz, and 5.67 and 4.27 dB with Ls refitted over the
-sizing's range), and both rows stand in signoff/pending until the sizing
+resonates at 33.7 GHz, 5.67 and 4.27 dB with Ls refitted over the
+sizing's range, and 5.66 and 4.23 dB with the silicon surface nodes, by
+which L4 resonates at 32.1 GHz), and both rows stand in signoff/pending until the sizing
 step.
 
 The capacitance report (``make cap-report``, in the extraction report of

@@ -93,10 +93,10 @@ def test_python_and_spice_impedance_agree(temperature, tmp_path):
 
 def test_q_equation2_matches_one_section(tmp_path):
     # equation 2 is the exact Q of one section, so it is held to an
-    # instance with sections=1
+    # instance with sections=1, spiral_test among the geometries
     body, control = [], [f"ac lin 1 {spiral_model.DESIGN_FREQUENCY!r} "
                          f"{spiral_model.DESIGN_FREQUENCY!r}"]
-    geometries = GEOMETRIES + [FOUR_TURNS]
+    geometries = GEOMETRIES + [FOUR_TURNS, Spiral(4, 5, 60.5, 3)]
     for index, geometry in enumerate(geometries):
         body += [instance(str(index), f"a{index} 0 0", geometry, sections=1),
                  f"I{index} 0 a{index} dc 0 ac 1"]

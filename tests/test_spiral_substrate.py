@@ -351,3 +351,22 @@ def test_end_network_lines():
                 spiral_model.SILICON_TC2, rel=1e-5)
         else:
             assert not element.parameters
+
+# ----------------------------------------------------------------------------
+# Coupling between the two nodes
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("geometry", [Spiral(4, 5, 60.5, 3),
+                                      Spiral(4, 2.1, 43, 4)],
+                         ids=["spiral_test", "L4"])
+def test_node_coupling_left_out_within_one_percent(geometry):
+    # the model leaves out the element between the end and middle nodes;
+    # with it the self-resonance moves by under 1 %
+    conductance, capacitance = spiral_substrate.node_coupling(geometry)
+    assert conductance > 0 and capacitance > 0
+    plain = spiral_model.self_resonance(geometry)
+    coupled = spiral_model.self_resonance(
+        geometry, node_coupling=(conductance, capacitance))
+    assert coupled < plain
+    assert coupled == pytest.approx(plain, rel=0.01)

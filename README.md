@@ -110,6 +110,13 @@ first two, 40 and 1 s on two cores for the last two):
     .venv/bin/python -m abirs.spiral_capacitance --fit doc/spiral_capacitance_fit.csv
     .venv/bin/python -m abirs.spiral_model --write-lib models/inductor2.lib
 
+The silicon's two surface nodes come from a lossy solve of a cut across each
+spiral of the grid (451 s on six cores), and the fit of the table prints the
+coefficients of `SUBSTRATE` in `abirs/spiral_model.py` (1 s):
+
+    .venv/bin/python -m abirs.spiral_substrate --solve doc/spiral_substrate_fit.csv
+    .venv/bin/python -m abirs.spiral_substrate --fit doc/spiral_substrate_fit.csv
+
 The skin factor of Rs comes from the two-dimensional current solve in the
 tests, whose fit this prints (8 min):
 
@@ -118,7 +125,7 @@ tests, whose fit this prints (8 min):
 Pick the spiral of highest Q for an Ls under the self-resonance rule
 (at least 44 GHz with LB grounded), and compare the model with the ladder of
 the drawn winding for one spiral or for the table of `doc/method.rst`
-(2, 16 and 97 s):
+(2, 16 and 46 s):
 
     .venv/bin/python -m abirs.spiral_model --choose 1.0e-9
     .venv/bin/python -m abirs.winding_ladder --w 4 --s 2.1 --d 42.5 --turns 4 --case substrate
