@@ -16,7 +16,7 @@ from abirs import kit, units
 # Element name prefixes written by abirs.extract and by kpex.
 GROUPS = {
     "wiring":    ("CW", "Cext"),
-    "spiral":    ("CX", "CY"),
+    "spiral":    ("CX", "CL", "CE"),
     "junction":  ("CJW", "CJS"),
 }
 
@@ -154,7 +154,8 @@ def render(design: str, rows: list[tuple]) -> str:
         "=====================",
         "",
         "The project's extraction is split into the kpex wiring "
-        "capacitance, the substrate network of each spiral (Cox and Csi) "
+        "capacitance, the end node network of each spiral (both Cox, "
+        "the lateral capacitances and the end node's capacitance to SUB) "
         "and the well junctions. Magic's figure is the sum of every "
         "capacitor that Magic extracts from the same layout.",
         "",

@@ -882,25 +882,26 @@ model.
 
 ``tests/test_spiral_extraction.py`` holds the route against hand figures on
 spiral_test (w 4 um, s 5 um, d 60.5 um, 3 turns) with the spiral_ac bench.
-Its resistance Re(Z) at 33 GHz, as the tests printed it in the pytest run
-of the spiral capacitance landing, is listed in the following table. kpex's
+Its resistance Re(Z) at 33 GHz, as the tests printed it in a pytest run of
+f3f46cc, with the silicon surface nodes, is listed in the following table. kpex's
 square counting puts no resistance between two points of one rectangle
 that is no longer than it is wide, so the landing itself adds nothing.
 
 ================================= =============== ============== ============
 Case                              Re(Z) (Ohm)     Rise (Ohm)     Hand (Ohm)
 ================================= =============== ============== ============
-as built                          50.304
-one of 4 TopVia2 cuts in lead LA  51.204          0.900          0.825
-as built, no wiring capacitors    38.286
-lead LA twice as long, no wiring  38.309          0.0225         0.0225
+as built                          68.134
+one of 4 TopVia2 cuts in lead LA  69.045          0.910          0.825
+as built, no wiring capacitors    49.829
+lead LA twice as long, no wiring  49.852          0.0225         0.0225
 capacitors
-model with hand-calculated leads  38.289                         0.306 a lead
+model with hand-calculated leads  49.832                         0.306 a lead
 ================================= =============== ============== ============
 
 The longer lead also adds about 0.3 fF to the substrate, which alone moves
-Re(Z) by about 2 Ohm near the spiral's resonance, so that case and the
-reference are simulated without the wiring capacitors. The hand figure of a
+Re(Z) by far more than the lead's resistance near the spiral's resonance,
+so that case and the reference are simulated without the wiring
+capacitors. The hand figure of a
 lead is the TopMetal1 sheet resistance of 18 mOhm times the squares from the
 label to the landing centre, plus 1.1 Ohm per TopVia2 cut over the cut
 count. Wiring resistance is extracted at DC; at 33 GHz the skin effect

@@ -6,9 +6,10 @@ The whole switch is drawn by ``abirs build designs/spdt_ka.toml`` from the
 hand-picked first sizes of the design file. The figures below were made by
 that command (``make build``) and by ``signoff run signoff/spdt_ka.toml`` on
 a clone of 7d2d7f1 on 2026-12-24, the return loss with the silicon surface
-nodes on a copy of the tree of f3f46cc, and the figure and the capacitance report
-by ``make layout-png`` and ``make cap-report`` on a clone of 1770d45, whose
-layout is the same.
+nodes on a copy of the tree of f3f46cc, the figure by ``make layout-png`` on
+a clone of 1770d45, whose layout is the same, and the capacitance report by
+``make cap-report`` in the working tree of the landing that gave the spiral
+its surface nodes.
 
 .. figure:: spdt_ka_layout.png
    :width: 100%
@@ -169,12 +170,16 @@ the wiring and well capacitance at each node. The benches confirm it
 5.72 and 4.30 dB with the repaired spiral capacitance, by which L4
 resonates at 33.7 GHz, 5.67 and 4.27 dB with Ls refitted over the
 sizing's range, and 5.66 and 4.23 dB with the silicon surface nodes, by
-which L4 resonates at 32.1 GHz), and both rows stand in signoff/pending until the sizing
-step.
+which L4 resonates at 32.1 GHz), and both rows stand in signoff/pending
+until the sizing step.
 
 The capacitance report (``make cap-report``, in the extraction report of
-spdt_ka) gives 1062 fF for the project's extraction against 190 fF from
-Magic, whose figure loses the RF nets' capacitance because it reads each
-spiral as a wire. On the copy without spirals, kpex's wiring is 411 fF
-against Magic's 310 fF (ratio 1.33). The project's share is over one half in
-both, so the plan's postsim fallback is not applied.
+spdt_ka, remade on 2026-12-24 with the end node networks) gives 1443 fF for
+the project's extraction against 190 fF from Magic, whose figure loses the
+RF nets' capacitance because it reads each spiral as a wire. The spiral
+column sums every capacitor of the end node networks, the lateral and
+silicon ones behind each Cox included, as signoff's pex check does, so it is
+a count of the extraction and not a capacitance of the leads. On the copy
+without spirals, kpex's wiring is 411 fF against Magic's 310 fF (ratio
+1.33). The project's share is over one half in both, so the plan's postsim
+fallback is not applied.

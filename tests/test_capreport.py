@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases" / "capreport"
 def test_groups_sum_by_prefix():
     groups = capreport.own_groups(CASES / "own.spice")
     assert groups["wiring"] == pytest.approx(2.0e-15)
-    assert groups["spiral"] == pytest.approx(16e-15)
+    assert groups["spiral"] == pytest.approx(102e-15)
     assert groups["junction"] == pytest.approx(130e-15)
 
 

@@ -154,8 +154,9 @@ def test_one_via_cut_adds_the_cut_resistance(spiral_build, tmp_path):
 
 def test_lead_twice_as_long_adds_its_resistance(spiral_build, tmp_path):
     # The longer lead also adds about 0.3 fF to the substrate, which alone
-    # moves Re(Z) by about 2 Ohm near the spiral's resonance, so both
-    # netlists are simulated without their wiring capacitors.
+    # moves Re(Z) by far more than the lead's resistance near the spiral's
+    # resonance, so both netlists are simulated without their wiring
+    # capacitors.
     intact = bench(spiral_build / "build" / "pex" / "spiral_test.spice",
                    tmp_path / "intact", wiring_capacitance=False)
     netlist = edited(spiral_build, tmp_path / "long", longer_lead)
