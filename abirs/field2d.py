@@ -394,13 +394,16 @@ def admittance(conductors: Sequence[Conductor], frequency: float,
         raise ValueError(f"frequency must be positive, got {frequency}")
     conductors = list(conductors)
     _check(conductors, layers, blocks, background, ground)
-    if not any(layer.conductivity > 0 for layer in layers):
-        matrix = maxwell(conductors, layers, blocks, background, ground)
-        return matrix, np.zeros_like(matrix)
     omega = 2 * math.pi * frequency
+
+    # without loss the real solve is maxwell's, with G zero
+    lossy = any(layer.conductivity > 0 for layer in layers)
     x, y = build_grid(conductors, layers, blocks, ground)
-    cells = _permittivity(x, y, layers, blocks, background, omega)
+    cells = _permittivity(x, y, layers, blocks, background,
+                          omega if lossy else 0.0)
     matrix = _solve(x, y, cells, conductors, ground)
+    if not lossy:
+        return matrix, np.zeros_like(matrix)
     return matrix.real, -omega * matrix.imag
 
 

@@ -281,18 +281,24 @@ def _checked(spiral: Spiral) -> Spiral:
     return spiral
 
 
-def _monomial(spiral: Spiral, coefficients: tuple) -> float:
+def monomial_sizes(spiral: Spiral) -> tuple[float, float, float, float]:
+    """d_out, w, d_avg and s in um, the variables of every monomial."""
+    outer = spiral.outer_diameter
+    return outer, spiral.w, (outer + spiral.d) / 2, spiral.s
+
+
+def monomial(spiral: Spiral, coefficients: tuple,
+             unit: float = PICO) -> float:
+    """beta * unit times each size to its power, for (beta, a1..a4)."""
     beta, *powers = coefficients
-    outer, inner = spiral.outer_diameter, spiral.d
-    sizes = (outer, spiral.w, (outer + inner) / 2, spiral.s)
-    return beta * PICO * math.prod(size ** power for size, power
-                                   in zip(sizes, powers))
+    return beta * unit * math.prod(
+        size ** power for size, power in zip(monomial_sizes(spiral), powers))
 
 
 def series_inductance(spiral: Spiral) -> float:
     """Series inductance Ls in henries; spiral sizes in um."""
     _checked(spiral)
-    return _monomial(spiral, INDUCTANCE[spiral.turns])
+    return monomial(spiral, INDUCTANCE[spiral.turns])
 
 
 # ----------------------------------------------------------------------------
@@ -400,10 +406,8 @@ def fit_monomial(geometries: list[Spiral], sums: list[float]
                          "finite number")
 
     # least squares on the logarithms, then the minimax from there
-    columns = np.array([[1.0, *(math.log(size) for size in (
-        spiral.outer_diameter, spiral.w,
-        (spiral.outer_diameter + spiral.d) / 2, spiral.s))]
-        for spiral in geometries])
+    columns = np.array([[1.0, *map(math.log, monomial_sizes(spiral))]
+                        for spiral in geometries])
     target = np.log(np.array(sums) / PICO)
     start = np.linalg.lstsq(columns, target, rcond=None)[0]
 
@@ -418,7 +422,7 @@ def fit_monomial(geometries: list[Spiral], sums: list[float]
                              "turns")
     coefficients = (round(math.exp(vector[0]), 5),
                     *(round(float(value), 5) for value in vector[1:]))
-    misses = [_monomial(spiral, coefficients) / value - 1
+    misses = [monomial(spiral, coefficients) / value - 1
               for spiral, value in zip(geometries, sums)]
     return coefficients, max(abs(miss) for miss in misses)
 
@@ -455,7 +459,7 @@ def write_fit_table(path: Path, workers: int
         table.writerow(["w_um", "s_um", "d_um", "turns", "sum_pH",
                         "model_pH", "error_pct"])
         for spiral, value in zip(geometries, sums):
-            model = _monomial(spiral, fits[spiral.turns][0])
+            model = monomial(spiral, fits[spiral.turns][0])
             table.writerow([spiral.w, spiral.s, spiral.d, spiral.turns,
                             f"{value * 1e12:.2f}", f"{model * 1e12:.2f}",
                             f"{(model / value - 1) * 100:.2f}"])
@@ -869,14 +873,9 @@ def _turn_couplings(spiral: Spiral, values: dict[str, float]
 def surface_network(spiral: Spiral) -> dict[str, float]:
     """The six silicon elements of SUBSTRATE at 27 C, in S and F."""
     _checked(spiral)
-    sizes = (spiral.outer_diameter, spiral.w,
-             (spiral.outer_diameter + spiral.d) / 2, spiral.s)
-    values = {}
-    for name, fits in SUBSTRATE.items():
-        beta, *powers = fits[spiral.turns]
-        values[name] = beta * SUBSTRATE_UNIT[name[0]] * math.prod(
-            size ** power for size, power in zip(sizes, powers))
-    return values
+    return {name: monomial(spiral, fits[spiral.turns],
+                            SUBSTRATE_UNIT[name[0]])
+            for name, fits in SUBSTRATE.items()}
 
 
 def silicon_conductance(temperature: float) -> float:
@@ -1317,20 +1316,21 @@ def _coupling_text(turns: int) -> str:
             f" {_signed(c)}*pitch/(dout + d)")
 
 
-def _inductance_text(turns: int) -> str:
-    beta, *powers = INDUCTANCE[turns]
-    sizes = ("dout", "w", "(dout + d)/2", "s")
-    return f"{_number(beta * PICO)}" + "".join(
-        f"*pow({size}/1e-6, {_number(power)})"
+def _monomial_text(coefficients: tuple, unit: float) -> str:
+    # the sizes in um are the body's parameters dsize, wsize, asize, ssize
+    beta, *powers = coefficients
+    sizes = ("dsize", "wsize", "asize", "ssize")
+    return f"{_number(beta * unit)}" + "".join(
+        f"*pow({size}, {_number(power)})"
         for size, power in zip(sizes, powers))
+
+
+def _inductance_text(turns: int) -> str:
+    return _monomial_text(INDUCTANCE[turns], PICO)
 
 
 def _substrate_text(name: str, turns: int) -> str:
-    beta, *powers = SUBSTRATE[name][turns]
-    sizes = ("dsize", "wsize", "asize", "ssize")
-    return f"{_number(beta * SUBSTRATE_UNIT[name[0]])}" + "".join(
-        f"*pow({size}, {_number(power)})"
-        for size, power in zip(sizes, powers))
+    return _monomial_text(SUBSTRATE[name][turns], SUBSTRATE_UNIT[name[0]])
 
 
 def _by_turns(text) -> str:
@@ -1346,6 +1346,11 @@ BODY = """\
 .param tn     = {{sqrt(2) - 1}}
 .param pitch  = {{w + s}}
 .param dout   = {{d + 2*nr_r*w + 2*(nr_r - 1)*s}}
+* sizes in um, the variables of the monomials
+.param dsize  = {{dout/1e-6}}
+.param wsize  = {{w/1e-6}}
+.param asize  = {{(dout + d)/2e-6}}
+.param ssize  = {{s/1e-6}}
 .param dcl    = {{dout - w}}
 .param length = {{8*tn*nr_r*(d + w)
 +               + 2*tn*pitch*(nr_r - 1)*(4*nr_r + 1) - pitch}}
@@ -1395,10 +1400,6 @@ BODY = """\
 .param cxend  = {{gx + clead*lin}}
 .param cxmid  = {{gall - 2*gx}}
 * silicon, two surface nodes
-.param dsize  = {{dout/1e-6}}
-.param wsize  = {{w/1e-6}}
-.param asize  = {{(dout + d)/2e-6}}
-.param ssize  = {{s/1e-6}}
 .param gsl    = {{{g_lateral}}}
 .param csl    = {{{c_lateral}}}
 .param gse    = {{{g_end}}}

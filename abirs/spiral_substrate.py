@@ -194,12 +194,6 @@ def _row(spiral: Spiral) -> dict[str, float]:
     return _parts(solve(spiral), FIT_FREQUENCY)
 
 
-def _columns(spiral: Spiral) -> list[float]:
-    return [1.0, *(math.log(size) for size in (
-        spiral.outer_diameter, spiral.w,
-        (spiral.outer_diameter + spiral.d) / 2, spiral.s))]
-
-
 def fit_quantity(geometries: list[Spiral], values: list[float],
                  scales: list[float], label: str
                  ) -> tuple[tuple[float, ...], float]:
@@ -215,7 +209,9 @@ def fit_quantity(geometries: list[Spiral], values: list[float],
                          f"scale positive")
     # s does not enter a single turn, so its power is held at zero there
     width = 4 if geometries[0].turns == 1 else 5
-    columns = np.array([_columns(spiral)[:width] for spiral in geometries])
+    columns = np.array([
+        [1.0, *map(math.log, spiral_model.monomial_sizes(spiral))][:width]
+        for spiral in geometries])
 
     # logarithms about their means, so that SLSQP sees a well-scaled problem
     centre = columns.mean(axis=0)
@@ -240,17 +236,10 @@ def fit_quantity(geometries: list[Spiral], values: list[float],
     coefficients = (float(f"{math.exp(vector[0]) / unit:.6g}"),
                     *(round(float(value), 5) for value in vector[1:]),
                     *[0.0] * (5 - width))
-    worst = max(abs(monomial(spiral, coefficients, unit) - value) / scale
+    worst = max(abs(spiral_model.monomial(spiral, coefficients, unit)
+                    - value) / scale
                 for spiral, value, scale in zip(geometries, values, scales))
     return coefficients, worst
-
-
-def monomial(spiral: Spiral, coefficients: tuple, unit: float) -> float:
-    beta, *powers = coefficients
-    sizes = (spiral.outer_diameter, spiral.w,
-             (spiral.outer_diameter + spiral.d) / 2, spiral.s)
-    return beta * unit * math.prod(size ** power
-                                   for size, power in zip(sizes, powers))
 
 
 def fit_table(rows: list[tuple[Spiral, dict[str, float]]]

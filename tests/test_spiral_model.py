@@ -405,7 +405,7 @@ def test_fit_range_edges():
 
 
 def monomial_sums(geometries, coefficients):
-    return [spiral_model._monomial(g, coefficients) for g in geometries]
+    return [spiral_model.monomial(g, coefficients) for g in geometries]
 
 
 def test_fit_finds_known_coefficients_and_worst_error():
@@ -421,7 +421,7 @@ def test_fit_finds_known_coefficients_and_worst_error():
         skewed = monomial_sums(geometries, known)
         skewed[index] *= 0.95
         coefficients, worst = spiral_model.fit_monomial(geometries, skewed)
-        errors = [spiral_model._monomial(g, coefficients) / value - 1
+        errors = [spiral_model.monomial(g, coefficients) / value - 1
                   for g, value in zip(geometries, skewed)]
         assert worst == pytest.approx(max(abs(e) for e in errors), rel=1e-9)
         assert 0.005 < worst < 0.05

@@ -146,7 +146,7 @@ KNOWN = (0.456789, -0.25, 0.3, 1.2, -0.35)
 
 
 def known_values(geometries: list[Spiral]) -> list[float]:
-    return [spiral_substrate.monomial(spiral, KNOWN, 1e-15)
+    return [spiral_model.monomial(spiral, KNOWN, 1e-15)
             for spiral in geometries]
 
 
@@ -194,7 +194,7 @@ def test_fit_refuses_bad_value_or_scale(value, scale):
     (3, "c_middle of 3 turns", KNOWN, 1e-15, 2)])
 def test_fit_recovers_known_monomial(turns, label, known, unit, spread):
     geometries = grid_group(turns)
-    values = [spiral_substrate.monomial(spiral, known, unit)
+    values = [spiral_model.monomial(spiral, known, unit)
               for spiral in geometries]
     coefficients, worst = spiral_substrate.fit_quantity(
         geometries, values, [spread * value for value in values], label)
