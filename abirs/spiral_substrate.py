@@ -174,10 +174,9 @@ def node_coupling(spiral: Spiral, frequency: float = FIT_FREQUENCY
 # shielded by their neighbours, so their error is taken against the whole
 # silicon's element of the same kind.
 
-QUANTITIES = ("g_lateral", "c_lateral", "g_end", "c_end", "g_middle",
-              "c_middle")
-SCALE = {"g": 1e-3, "c": 1e-15}      # mS and fF in the table
-TOLERANCE = 1e-9                     # SLSQP stop on the bound
+QUANTITIES = tuple(spiral_model.SUBSTRATE)
+SCALE      = spiral_model.SUBSTRATE_UNIT     # mS and fF in the table
+TOLERANCE  = 1e-9                            # SLSQP stop on the bound
 
 
 def _parts(network: Network, frequency: float) -> dict[str, float]:

@@ -39,8 +39,7 @@ SPOT_STEP_HZ       = 1e3        # between the points of a spot run
 HOLD_OHM           = 1e12       # LB to ground across the leads, DC only
 
 CASES = ("surface", "substrate")
-SILICON = ("g_lateral", "c_lateral", "g_end", "c_end", "g_middle",
-           "c_middle")
+SILICON = tuple(spiral_model.SUBSTRATE)      # six silicon elements
 DRIVES = ("grounded", "across")
 
 
