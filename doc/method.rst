@@ -290,9 +290,10 @@ frequency for the complex admittance per length, G + j omega C, with the
 complex permittivity eps - j sigma / omega in every cell. A plate over two
 lossy bands (silicon of 2 and 5 S/m, and 1 um of oxide over 4 um of 15 S/m
 silicon) matches the series admittance of the two layers, the
-Maxwell-Wagner capacitor, within 0.6 % in C and 0.03 % in G at 1, 10 and
-40 GHz, against a limit of 1 %, with the fringe at the plate edges taken
-out as the difference of two plate widths. Without a lossy band the solve is
+Maxwell-Wagner capacitor, within 0.57 % in C and 0.025 % in G at 1, 10 and
+40 GHz (the cases of ``tests/test_field2d.py`` run at b08f633), against a
+limit of 1 %, with the fringe at the plate edges taken out as the
+difference of two plate widths. Without a lossy band the solve is
 the lossless one, bit for bit.
 
 It is also held to kpex's 2.5D capacitance of TopMetal2 bars 500 um long,
@@ -617,8 +618,8 @@ the surface nodes it resonates at 45.0 GHz, so it keeps the rule and is not
 redrawn. The chooser still picks d 61.5 um for 1.0 nH (44.4 GHz). The
 spirals of spdt_ka were picked by hand and stay until the sizing replaces
 them. Their figures with the disc substrate of the previous model
-(``abirs.spiral_model`` at 109d8b2), with the surface nodes of this one,
-and with its surface nodes grounded are given in the following table, at
+(``abirs.spiral_model`` at 109d8b2), with the surface nodes of this one
+(at f3f46cc), and with its surface nodes grounded are given in the following table, at
 27 C with LB grounded.
 
 =========== =============== ======= ======= ======== ========== ========== ===========
